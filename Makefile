@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM_DIR = build/signoff/albvga.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv function bench test pytest signoff sweeps plots results clean
+.PHONY: all venv function bench test pytest signoff sweeps plots crossings results clean
 
 all: function
 
@@ -48,6 +48,10 @@ sweeps: venv
 # datasheet curves at the five corners
 plots: venv
 	$(PYTHON) -m measure.plots doc/plots
+
+# each block's shortest bench at the crossings, outside CI
+crossings: venv
+	$(PYTHON) -m measure.crossings doc/crossings.md
 
 # README table from the last signoff run
 results: venv

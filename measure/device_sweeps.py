@@ -11,7 +11,7 @@ DEVICES = (("n05", "nfet_01v8, W = 4 um, L = 0.5 um"), ("n10", "nfet_01v8, W = 8
 
 def run_corner(corner):
     print(f"device sweeps: {corner}", flush=True)
-    figures, _ = run_bench("devices", corner)
+    figures, _, _ = run_bench("devices", corner)
     return figures
 
 

@@ -16,7 +16,7 @@ from measure.runs import CORNERS, run_bench
 
 def simulate(bench, corner):
     print(f"plots: {bench} at {corner}", flush=True)
-    _, folder = run_bench(bench, corner)
+    _, folder, _ = run_bench(bench, corner)
     return read_raw(os.path.join(folder, f"{bench}.raw"))
 
 

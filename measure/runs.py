@@ -7,13 +7,13 @@ import subprocess
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
-def run_bench(bench, corner):
-    """Run a bench and return its printed figures and its run folder.
+def run_bench(bench, corner, config="signoff/albvga.toml", name="albvga"):
+    """Run a bench and return its printed figures, its run folder and its row lines.
 
     A missed row also makes signoff sim exit non-zero, so such an exit counts only when a missed
     row explains it; a failed post, an ngspice error or a missing figures line always fails.
     """
-    result = subprocess.run(["signoff", "sim", "signoff/albvga.toml", bench, "--corner", corner],
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
                             capture_output=True, text=True)
     match = re.search(rf"^{bench} {corner}: (.*)$", result.stdout, re.MULTILINE)
     explained = result.returncode == 0 or re.search(r"^row \S+, missed", result.stdout, re.MULTILINE)
@@ -27,5 +27,6 @@ def run_bench(bench, corner):
             figures[name] = float(value)
         except ValueError:
             continue
-    folder = os.path.join("build", "signoff", f"albvga.sim.{bench}", "spec", bench, corner)
-    return figures, folder
+    folder = os.path.join("build", "signoff", f"{name}.sim.{bench}", "spec", bench, corner)
+    rows = re.findall(r"^row (.*)$", result.stdout, re.MULTILINE)
+    return figures, folder, rows
