@@ -12,5 +12,9 @@ alter vctrl dc = 0.35
 noise v(voutp, voutn) vinp dec 20 100k 400k
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
+
+* every device's share at 200 kHz
+noise v(voutp, voutn) vinp lin 1 200k 200k 1
+print all > noise_devices.txt
 .endc
 .end

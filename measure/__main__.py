@@ -8,6 +8,8 @@ import numpy as np
 from measure.bandwidth import bandwidth
 from measure.gainlaw import gain_law, tone_amplitude
 from measure.loopgain import phase_margin, tian_loop_gain
+from measure.noisedevices import block_shares, largest, read_contributions
+from measure.offsets import AMPLIFIERS, amplifier_offsets
 from measure.rawfile import RawFileError, read_raw
 from measure.showtable import instance, read_show, saturation_margins
 from measure.stats import worst_distance, worst_high, worst_low
@@ -73,6 +75,24 @@ def bench_noise():
     show("vn_in_nv", float(np.interp(200e3, frequency, density)) * 1e9)
     output = np.abs(plot["onoise_spectrum"])
     show("vn_out_nv", float(np.interp(200e3, frequency, output)) * 1e9)
+    report_noise_devices(os.path.join(run_folder(), "noise_devices.txt"),
+                         float(np.interp(200e3, frequency, density)))
+
+
+# largest noise sources, as plain lines that no row reads
+def report_noise_devices(path, inoise_sweep):
+    frequency, onoise, inoise, elements = read_contributions(path)
+    if abs(frequency - 200e3) > 1.0:
+        raise ValueError(f"the per-device noise is at {frequency:g} Hz, not 200 kHz")
+    if abs(inoise - inoise_sweep) > 0.02 * inoise_sweep:
+        raise ValueError(f"the per-device run gives {inoise * 1e9:.2f} nV/rtHz at the input, "
+                         f"the sweep {inoise_sweep * 1e9:.2f}")
+    print(f"largest noise sources at 200 kHz, referred to the input ({inoise * 1e9:.1f} nV/rtHz in all):")
+    for rank, (name, density, share) in enumerate(largest(elements, onoise, inoise), start=1):
+        print(f"  {rank}. {name}: {density * 1e9:.2f} nV/rtHz, {share * 100:.1f} % of the power")
+    blocks = ", ".join(f"{block} {share * 100:.1f} %" for block, share in block_shares(elements, onoise)
+                       if share >= 0.005)
+    print(f"noise power by block: {blocks}")
 
 
 # distortion at both ends of the control range
@@ -122,6 +142,22 @@ def bench_offset():
         show(name, 20 * np.log10(differential_gain(plot)[0]))
 
 
+# input offsets of the four amplifiers, each held node against its reference
+def bench_amplifiers():
+    plots = plots_of("amplifiers.raw", 3)
+    offsets = {}
+    for plot, label, level in zip(plots, ("min", "mid", "max"), (-0.35, 0.0, 0.35)):
+        if abs(scalar(plot, "vctrl_dc") - level) > 1e-6:
+            raise RawFileError(f"amplifiers.raw holds VCTRL - VBIAS = {scalar(plot, 'vctrl_dc'):g} V "
+                               f"where {level:g} V belongs")
+        for name, value in amplifier_offsets(plot).items():
+            offsets[(name, label)] = value
+            show(f"{name}_offset_{label}_mv", value * 1000)
+    for name, _, _ in AMPLIFIERS:
+        show(f"{name}_offset_mv", offsets[(name, "mid")] * 1000)
+    show("offset_worst_mv", max(abs(value) for value in offsets.values()) * 1000)
+
+
 # phase margin of every loop
 def bench_stability():
     # three control levels, seven break points, two injections each
@@ -140,6 +176,26 @@ def bench_stability():
         if name not in margins:
             raise RawFileError(f"stability.raw has no record of loop {name}")
         show(f"pm_{name}_deg", min(margins[name]))
+
+
+# tail loop inside each boost amplifier
+def bench_boost_tail():
+    # three control levels, two boosts, two injections each
+    plots = plots_of("boost_tail.raw", 12)
+    margins = {}
+    for voltage_run, current_run in zip(plots[0::2], plots[1::2]):
+        loop = [name for name in voltage_run.names if name.startswith("loop_")]
+        if len(loop) != 1:
+            raise RawFileError("a tail-loop record does not name its loop")
+        frequency = np.real(voltage_run["frequency"])
+        gain = tian_loop_gain(voltage_run["probe_driver"], voltage_run["probe_load"],
+                              current_run["probe_current"])
+        margins.setdefault(loop[0][len("loop_"):], []).append(phase_margin(frequency, gain))
+    for name in ("tailp", "tailn"):
+        if len(margins.get(name, [])) != 3:
+            raise RawFileError(f"boost_tail.raw does not hold three records of loop {name}")
+        show(f"pm_{name}_deg", min(margins[name]))
+    show("pm_boost_tail_deg", min(min(values) for values in margins.values()))
 
 
 # whole circuit from power-up
@@ -251,7 +307,9 @@ BENCHES = {
     "cm": bench_cm,
     "power": bench_power,
     "offset": bench_offset,
+    "amplifiers": bench_amplifiers,
     "stability": bench_stability,
+    "boost_tail": bench_boost_tail,
     "function": bench_function,
     "devices": bench_devices,
     "vtoi": bench_vtoi,

@@ -1,0 +1,17 @@
+albvga amplifier offsets in the loop
+.option num_threads=1
+.include cells/albvga.spice
+.include benches/fixture.spice
+
+.control
+set appendwrite
+
+* settle at each control level, keep every held node and its reference
+foreach level -0.35 0 0.35
+  alter vctrl dc = $level
+  tran 100n 20u
+  let vctrl_dc = $level
+  write amplifiers.raw vctrl_dc v(xdut.s_r) v(xdut.s_ref) v(xdut.d_r) v(xdut.v_t) v(xdut.dp) v(xdut.dn)
+end
+.endc
+.end
