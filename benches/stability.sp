@@ -9,8 +9,8 @@ xbias VDD VSS IREF VINP VINN IC2 VCMIN S_REF V_T
 xvtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 IC2 d_svn l_svn d_svp l_svp vga_vtoi
 xea_source VDD VSS S_R S_REF d_v3 IBN_SRC vga_ea
 xea_drain VDD VSS V_T D_R d_vcr IBN_DRN vga_ea
-xboost_p VDD VSS V_T DP d_vcp IBN_BSTP vga_ea
-xboost_n VDD VSS V_T DN d_vcn IBN_BSTN vga_ea
+xboost_p VDD VSS V_T DP d_vcp IBN_BSTP TAIL_P TAIL_P vga_boost
+xboost_n VDD VSS V_T DN d_vcn IBN_BSTN TAIL_N TAIL_N vga_boost
 xcore VDD VSS VINP VINN VOUTP VOUTN VBIAS VCMIN IC1 IBN_CORE IBP_CORE
 + l_v3 S_R D_R l_vcr DP DN l_vcp l_vcn d_cm l_cm vga_core
 

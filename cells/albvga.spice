@@ -14,8 +14,8 @@ xea_source VDD VSS S_R S_REF V3 IBN_SRC vga_ea
 xea_drain VDD VSS V_T D_R VC_R IBN_DRN vga_ea
 
 * drain boosts
-xboost_p VDD VSS V_T DP VCP IBN_BSTP vga_ea
-xboost_n VDD VSS V_T DN VCN IBN_BSTN vga_ea
+xboost_p VDD VSS V_T DP VCP IBN_BSTP TAIL_P TAIL_P vga_boost
+xboost_n VDD VSS V_T DN VCN IBN_BSTN TAIL_N TAIL_N vga_boost
 
 * main stage
 xcore VDD VSS VINP VINN VOUTP VOUTN VBIAS VCMIN IC1 IBN_CORE IBP_CORE
