@@ -82,122 +82,211 @@ XMRN3 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 p
 XMRN4 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed I_M into the fold drains
-* L = 2 um for matching; one unit copies the 10 uA of IBP_CORE
-XMMB IBP_CORE IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMMP FP IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMMN FN IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMB IBP_CORE IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* W/L = 4 at L = 8 um: one unit copies the 10 uA of IBP_CORE, and its error reaches
+* the output through A13 ro
+XMMP FP IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMMN FN IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * signal diodes and MO2
-* W = 4 um, L = 4 um: area for low flicker, and the FP pole stays above 30 MHz;
-* 5 diode units to 2 output units is A13 = 0.4
 XMDP1 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W = 4 um, L = 4 um for low flicker; 4 diode units to 2 output units is A13 = 0.5
 XMDP2 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP3 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP4 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP5 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN1 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN2 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN3 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN4 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN5 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO2P1 VOUTP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO2P2 VOUTP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO2N1 VOUTN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO2N2 VOUTN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output current sources
-* pfet lvt, W = 4 um, L = 0.75 um: the IC1 diode stays above 0.7 V at 15 uA, and L sets the
-* Early voltage; 7 units and a half unit against the one of the diode make I_PO = 7.5 I_C1
-XMC1 IC1 IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOP1 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOP2 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOP3 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOP4 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOP5 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOP6 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOP7 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPOP8 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPON1 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPON2 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPON3 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPON4 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPON5 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPON6 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPON7 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPON8 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MO2 bias supply
+XMPMS1 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ten IBN_CORE units make 5 uA, the A13 I_M that MO2 sinks, so MO1 carries I_PO alone and never
+* less; L = 8 um keeps the copies in strong inversion, since their mismatch reaches the output times ro
+XMPMS2 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMS3 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMS4 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMS5 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMS6 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMS7 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMS8 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMS9 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMS10 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPMR PMR PMR VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPMP VOUTP PMR VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPMN VOUTN PMR VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* feed-forward sink reference
-* half an IC1 unit into the NFF diode, less a share of IBN_CORE, so that MO1a and the
-* balanced MO1b together carry I_PO less the A13 I_M of MO2; MSUB is trimmed for that balance
-* at tt, the MO1a count sets the slope
-XMFF NFF IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNF1 NFF NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSUB1 NFF IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1.3 L=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* output current sources, I_PO
+XMCD1 IC1 IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pfet lvt, W = 4 um, L = 4 um, in strong inversion at the top of the range: a long copy
+* holds its ratio at every corner and adds little offset; 4 diode units against 16 a side
+XMCD2 IC1 IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCD3 IC1 IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCD4 IC1 IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP1 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP2 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP3 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP4 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP5 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP6 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP7 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP8 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP9 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP10 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP11 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP12 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP13 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP14 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP15 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOP16 VOUTP IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON1 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON2 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON3 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON4 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON5 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON6 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON7 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON8 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON9 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON10 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON11 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON12 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON13 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON14 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON15 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPON16 VOUTN IC1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* IBN_CORE diode, 5 units of 0.5 uA, L = 4 um for matching
+* output sinks
+XMO1P1 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the common-mode amplifier drives all of MO1; at L = 0.15 um the nfet's Early voltage stays near 1.1 V
+* from 0.25 to 10 uA a unit, so MO1 sets ro and ro follows 1 / I_PO; the width is for matching
+XMO1P2 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P3 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P4 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P5 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P6 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P7 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P8 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P9 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P10 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P11 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P12 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P13 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P14 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P15 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P16 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P17 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P18 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P19 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P20 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P21 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P22 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P23 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P24 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P25 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P26 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P27 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P28 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P29 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P30 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P31 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P32 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P33 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P34 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P35 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P36 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P37 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P38 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P39 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1P40 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N1 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N2 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N3 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N4 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N5 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N6 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N7 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N8 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N9 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N10 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N11 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N12 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N13 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N14 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N15 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N16 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N17 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N18 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N19 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N20 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N21 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N22 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N23 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N24 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N25 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N26 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N27 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N28 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N29 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N30 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N31 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N32 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N33 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N34 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N35 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N36 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N37 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N38 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N39 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO1N40 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* IBN_CORE diode
 XMNB1 IBN_CORE IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 units of 0.5 uA, L = 4 um for matching
 XMNB2 IBN_CORE IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB3 IBN_CORE IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB4 IBN_CORE IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB5 IBN_CORE IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output sinks
-* MO1a repeats the NFF unit, L = 2 um for a high Early voltage and low flicker; MO1b is the
-* common-mode correction, long for low flicker
-XMO1AP1 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP2 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP3 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP4 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP5 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP6 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP7 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP8 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP9 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP10 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP11 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AP12 VOUTP NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN1 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN2 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN3 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN4 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN5 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN6 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN7 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN8 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN9 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN10 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN11 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1AN12 VOUTN NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1BP1 VOUTP CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO1BN1 VOUTN CMFB_IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * common-mode DDA
-* lvt NMOS pairs with res_high_po degeneration; W = 8 um keeps the tails saturated at the
-* lowest output level
 XMA1 XA VOUTP SA1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt NMOS pairs, each source on its own 0.5 uA sink and each pair degenerated by one res_high_po
+* between its sources, which drops no voltage at balance and keeps the sinks saturated at ss_cold
 XMA2 XB VBIAS SA2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB1 XA VOUTN SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 XB VBIAS SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA1 SA1 TA VSS sky130_fd_pr__res_high_po W=0.35 L=5
-XRA2 SA2 TA VSS sky130_fd_pr__res_high_po W=0.35 L=5
-XRB1 SB1 TB VSS sky130_fd_pr__res_high_po W=0.35 L=5
-XRB2 SB2 TB VSS sky130_fd_pr__res_high_po W=0.35 L=5
-* each tail has a fixed 1 uA from IBN_CORE, which keeps the DDA poles above 60 MHz at maximum
-* gain, and one NFF unit, which keeps the loop gain above one at minimum gain, where the output
-* resistance is lowest
-XMTAF1 TA IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTAF2 TA IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTAC1 TA NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTBF1 TB IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTBF2 TB IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTBC1 TB NFF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt PMOS loads, L = 0.75 um; XMLC doubles the XA current into the CMFB_OUT diode
-XMLA XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB XB XB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLC1 CMFB_OUT XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLC2 CMFB_OUT XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the CMFB_OUT diode repeats the MO1b unit, one a side
-XMBD CMFB_OUT CMFB_OUT VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRA SA1 SA2 VSS sky130_fd_pr__res_high_po W=0.35 L=500
+* about 450 kOhm: the pairs stay linear over +-0.3 V
+XRB SB1 SB2 VSS sky130_fd_pr__res_high_po W=0.35 L=500
+XMTA1 SA1 IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTA2 SA2 IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTB1 SB1 IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTB2 SB2 IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DDA loads and output
+XMLA1 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt PMOS, W = 1 um, L = 8 um, in strong inversion: the mismatch of the one-unit
+* output copies is the amplifier's largest offset; the 1:4 copies set the loop's crossover near 0.7 MHz
+XMLA2 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA3 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA4 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB1 XB XB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB2 XB XB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB3 XB XB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB4 XB XB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLAO1 CMFB_OUT XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLBO1 XC XB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNC XC XC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNO CMFB_OUT XC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* common-mode loop compensation
+XCC CMFB_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=55 L=55
+* about 6 pF to VSS, the loop's dominant pole; the output node is the second, near 1.5 MHz
+* at maximum gain
 
 * wire loads
 cw_s S VSS 5f
@@ -208,18 +297,17 @@ cw_dn DN VSS 5f
 cw_fp FP VSS 5f
 cw_fn FN VSS 5f
 cw_rrem RREM VSS 5f
-cw_nff NFF VSS 10f
 cw_ibn_core IBN_CORE VSS 5f
 cw_ibp_core IBP_CORE VSS 5f
+cw_pmr PMR VSS 5f
 cw_ic1 IC1 VSS 10f
 cw_xa XA VSS 2f
 cw_xb XB VSS 2f
-cw_ta TA VSS 2f
-cw_tb TB VSS 2f
-cw_sa1 SA1 VSS 1f
-cw_sa2 SA2 VSS 1f
-cw_sb1 SB1 VSS 1f
-cw_sb2 SB2 VSS 1f
+cw_xc XC VSS 2f
+cw_sa1 SA1 VSS 2f
+cw_sa2 SA2 VSS 2f
+cw_sb1 SB1 VSS 2f
+cw_sb2 SB2 VSS 2f
 cw_cmfb_out CMFB_OUT VSS 5f
 cw_voutp VOUTP VSS 5f
 cw_voutn VOUTN VSS 5f

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from measure.bandwidth import bandwidth
-from measure.gainlaw import gain_law, tone_amplitude
-from measure.loopgain import phase_margin, tian_loop_gain
+from measure.gainlaw import gain_law, periodic_mean, tone_amplitude
+from measure.loopgain import low_frequency_gain_db, phase_margin, tian_loop_gain
 from measure.rawfile import RawFileError, read_raw
 from measure.showtable import instance, read_show, saturation_margins
 from measure.stats import worst_distance, worst_high, worst_low
@@ -98,9 +98,22 @@ def common_mode_error(plot):
 
 def bench_cm():
     errors = [common_mode_error(plot) for plot in plots_of("cm.raw", 9)]
-    show("cm_err_mv", worst_distance(errors, 0.0) * 1000)
+    show("cm_dc_mv", worst_distance(errors, 0.0) * 1000)
     show("cm_low_mv", worst_low(errors) * 1000)
     show("cm_high_mv", worst_high(errors) * 1000)
+
+    # same at maximum gain with 400 mVpp at the output
+    tone = plots_of("cm_tone.raw", 1)[0]
+    time = np.real(tone["time"])
+    swing = 2 * tone_amplitude(time, np.real(tone["v(voutp)"] - tone["v(voutn)"]), 100e3, 5)
+    show("vout_pp_tone_mv", swing * 1000)
+    if not 0.3 <= swing <= 0.5:
+        raise ValueError(f"the tone at maximum gain swings {swing * 1000:.0f} mVpp, not about 400 mVpp")
+    common = np.real((tone["v(voutp)"] + tone["v(voutn)"]) / 2 - tone["v(vbias)"])
+    tone_error = periodic_mean(time, common, 100e3, 5)
+    show("cm_tone_mv", tone_error * 1000)
+
+    show("cm_err_mv", worst_distance(errors + [tone_error], 0.0) * 1000)
 
 
 # supply power over the control range
@@ -117,9 +130,11 @@ def bench_offset():
     show("cm_err_mv", worst_distance(errors, 0.0) * 1000)
     show("vos_out_mv", settled_mean(settled[1], settled[1]["v(voutp)"] - settled[1]["v(voutn)"]) * 1000)
 
-    gains = plots_of("offset_ac.raw", 3)
-    for plot, name in zip(gains, ("gain_min_db", "gain_mid_db", "gain_max_db")):
-        show(name, 20 * np.log10(differential_gain(plot)[0]))
+    plots = plots_of("offset_ac.raw", 3)
+    gains = [20 * np.log10(differential_gain(plot)[0]) for plot in plots]
+    for gain, name in zip(gains, ("gain_min_db", "gain_mid_db", "gain_max_db")):
+        show(name, gain)
+    show("span_db", gains[2] - gains[0])
 
 
 # phase margin of every loop
@@ -127,6 +142,7 @@ def bench_stability():
     # three control levels, seven break points, two injections each
     plots = plots_of("stability.raw", 42)
     margins = {}
+    cm_gains = []
     for voltage_run, current_run in zip(plots[0::2], plots[1::2]):
         loop = [name for name in voltage_run.names if name.startswith("loop_")]
         if len(loop) != 1:
@@ -136,10 +152,13 @@ def bench_stability():
         gain = tian_loop_gain(voltage_run["probe_driver"], voltage_run["probe_load"],
                               current_run["probe_current"])
         margins.setdefault(name, []).append(phase_margin(frequency, gain))
+        if name == "cmfb":
+            cm_gains.append(low_frequency_gain_db(gain))
     for name in ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "cmfb"):
         if name not in margins:
             raise RawFileError(f"stability.raw has no record of loop {name}")
         show(f"pm_{name}_deg", min(margins[name]))
+    show("cm_loop_gain_db", worst_low(cm_gains))
 
 
 # whole circuit from power-up

@@ -25,10 +25,14 @@ def gain_law(control, gain_db):
     }
 
 
-def tone_amplitude(time, signal, frequency, periods):
-    """Amplitude of one tone over the last whole periods of a record, by correlation."""
+def last_periods(time, signal, frequency, periods):
+    """Uniform resampling of the last whole periods of a record, and its time grid."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.shape != signal.shape or np.any(np.diff(time) < 0):
+        raise ValueError("the record needs rising time points, one value each")
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("the record holds values that are not numbers")
     stop = time[-1]
     start = stop - periods / frequency
     if start < time[0]:
@@ -37,7 +41,21 @@ def tone_amplitude(time, signal, frequency, periods):
     # resample uniformly over whole periods
     count = 64 * periods
     grid = start + (np.arange(count) + 0.5) * (stop - start) / count
-    values = np.interp(grid, time, signal)
+    return grid, np.interp(grid, time, signal)
+
+
+def periodic_mean(time, signal, frequency, periods):
+    """Time average of a record over its last whole periods of a tone.
+
+    The simulator's time steps are uneven, so a plain mean of the samples would weight the
+    fast edges of the waveform more than its flat parts.
+    """
+    return float(np.mean(last_periods(time, signal, frequency, periods)[1]))
+
+
+def tone_amplitude(time, signal, frequency, periods):
+    """Amplitude of one tone over the last whole periods of a record, by correlation."""
+    grid, values = last_periods(time, signal, frequency, periods)
     phase = 2 * np.pi * frequency * grid
     in_phase = 2 * np.mean(values * np.cos(phase))
     quadrature = 2 * np.mean(values * np.sin(phase))

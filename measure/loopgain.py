@@ -44,3 +44,13 @@ def phase_margin(frequency, loop_gain):
     share = np.log10(magnitude[low]) / (np.log10(magnitude[low]) - np.log10(magnitude[high]))
     crossing_phase = phase[low] + share * (phase[high] - phase[low])
     return float(180.0 + crossing_phase)
+
+
+def low_frequency_gain_db(loop_gain):
+    """Loop gain in dB at the lowest frequency of a sweep, which must be negative feedback."""
+    value = complex(np.asarray(loop_gain, dtype=complex).ravel()[0])
+    if not np.isfinite(value):
+        raise ValueError("the loop gain at the lowest frequency is not a number")
+    if value.real <= 0:
+        raise ValueError("the loop gain is not negative feedback at the lowest frequency")
+    return float(20 * np.log10(abs(value)))
