@@ -68,18 +68,27 @@ XMFN7 FN VCN DN DN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58
 XMFN8 FN VCN DN DN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * triode current removal
-* W = 8 um, L = 6 um: the area keeps flicker low, and W/L keeps the diode low enough
-* for the replica fold device; the reference is the replica fold current, so the copy shares
-* its length and drain errors
-XMRR RREM RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP1 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP2 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP3 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP4 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN1 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN2 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN3 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN4 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRR1 RREM RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W = 8 um, L = 12 um: the area keeps flicker low and matches the copies to about 0.1 percent, and
+* W/L keeps the diode low enough for the replica fold device; the reference is the replica fold
+* current, so the copy shares its length and drain errors
+XMRR2 RREM RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP1 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP2 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP3 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP4 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP5 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP6 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP7 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP8 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN1 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN2 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN3 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN4 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN5 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN6 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN7 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRN8 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fixed I_M into the fold drains
 XMMB IBP_CORE IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
