@@ -102,7 +102,7 @@ def bench_cm():
     show("cm_low_mv", worst_low(errors) * 1000)
     show("cm_high_mv", worst_high(errors) * 1000)
 
-    # same at maximum gain with 400 mVpp at the output
+    # repeat at maximum gain under a 400 mVpp output tone
     tone = plots_of("cm_tone.raw", 1)[0]
     time = np.real(tone["time"])
     swing = 2 * tone_amplitude(time, np.real(tone["v(voutp)"] - tone["v(voutn)"]), 100e3, 5)
