@@ -5,13 +5,15 @@ albvga operating points at three control levels
 
 .control
 set appendwrite
+save all @r.xdut.xbias.xr1.rbody[i]
 
-* settle at each level, keep the levels and the device table
+* settle at each level, keep the levels, R1's current and the device table
 let index = 0
 foreach level -0.35 0 0.35
   alter vctrl dc = $level
   tran 100n 20u
-  write op_dc.raw v(vdd) v(vbias) v(voutp) v(voutn) v(xdut.v3) v(xdut.vc_r) v(xdut.vcp) v(xdut.vcn)
+  let i_r1 = @r.xdut.xbias.xr1.rbody[i]
+  write op_dc.raw v(vdd) v(vbias) v(voutp) v(voutn) v(xdut.v3) v(xdut.vc_r) v(xdut.vcp) v(xdut.vcn) v(xdut.s_ref) v(xdut.v_t) i_r1
   show m : vds vdsat vgs vth id gm gds > show_$&index
 
   * small-signal drain movement for the fold transfer

@@ -5,8 +5,9 @@ albvga loop gains by Tian's method
 * top level with every loop opened at its driver's output
 .subckt albvga_probed VDD VSS IREF VBIAS VCTRL VINP VINN VOUTP VOUTN
 xbias VDD VSS IREF VINP VINN IC2 VCMIN S_REF V_T
-+ IBN_VTOI IBP_VTOI IBN_CORE IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN vga_bias
-xvtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 IC2 d_svn l_svn d_svp l_svp vga_vtoi
++ IBN_VTOI IBP_VTOI IBN_CORE IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN
++ d_servo l_servo d_follower l_follower vga_bias
+xvtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 V_T IC2 d_svn l_svn d_svp l_svp vga_vtoi
 xea_source VDD VSS S_R S_REF d_v3 IBN_SRC vga_ea
 xea_drain VDD VSS V_T D_R d_vcr IBN_DRN vga_ea
 xboost_p VDD VSS V_T DP d_vcp IBN_BSTP vga_ea
@@ -29,6 +30,10 @@ vvcn d_vcn l_vcn dc 0 ac 0
 ivcn VSS d_vcn dc 0 ac 0
 vcm d_cm l_cm dc 0 ac 0
 icm VSS d_cm dc 0 ac 0
+vservo d_servo l_servo dc 0 ac 0
+iservo VSS d_servo dc 0 ac 0
+vfollower d_follower l_follower dc 0 ac 0
+ifollower VSS d_follower dc 0 ac 0
 .ends albvga_probed
 
 * supply and references
@@ -48,8 +53,8 @@ CLN voutn 0 200f
 
 .control
 set appendwrite
-set probes = ( svn svp v3 vcr vcp vcn cm )
-set loops = ( vtoi_n vtoi_p ea_source ea_drain boost boost cmfb )
+set probes = ( svn svp v3 vcr vcp vcn cm servo follower )
+set loops = ( vtoi_n vtoi_p ea_source ea_drain boost boost cmfb bias_servo bias_follower )
 
 * open one loop at a time at VCTRL minimum, mid and maximum
 foreach level -0.35 0 0.35

@@ -4,10 +4,11 @@
 
 * references and bias tree
 xbias VDD VSS IREF VINP VINN IC2 VCMIN S_REF V_T
-+ IBN_VTOI IBP_VTOI IBN_CORE IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN vga_bias
++ IBN_VTOI IBP_VTOI IBN_CORE IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN
++ SERVO SERVO FOLLOWER FOLLOWER vga_bias
 
 * pseudo-exponential generator
-xvtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 IC2 SVN SVN SVP SVP vga_vtoi
+xvtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 V_T IC2 SVN SVN SVP SVP vga_vtoi
 
 * replica loops
 xea_source VDD VSS S_R S_REF V3 IBN_SRC vga_ea

@@ -1,6 +1,6 @@
 * albvga bias and references
 .subckt vga_bias VDD VSS IREF VINP VINN IC2 VCMIN S_REF V_T IBN_VTOI IBP_VTOI IBN_CORE
-+ IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN
++ IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN SERVO_OUT SERVO_IN FOLLOWER_OUT FOLLOWER_IN
 
 * reference diode, four 2.5 uA units
 * W = 1 um, L = 4 um: Vov near 0.25 V at 2.5 uA, long for matching
@@ -10,7 +10,7 @@ XMNR3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 
 XMNR4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS copies
-* same unit: one feeds the PMOS reference, two make IBP_VTOI, four make IBP_CORE
+* same unit: one feeds the PMOS reference, two make IBP_VTOI, four make IBP_CORE, one biases the servo
 XMNP PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNV1 IBP_VTOI IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNV2 IBP_VTOI IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,9 +18,10 @@ XMNI1 IBP_CORE IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2
 XMNI2 IBP_CORE IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNI3 IBP_CORE IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNI4 IBP_CORE IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS reference and copies, 2.5 uA units
-* W = 4 um, L = 2 um keeps Vov near 0.2 V, so the tracker source holds up with 0.3 V
+* W = 4 um, L = 2 um keeps Vov near 0.2 V
 XMPR PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPV1 IBN_VTOI PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPV2 IBN_VTOI PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -29,37 +30,149 @@ XMPS IBN_SRC PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 XMPD IBN_DRN PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPBP IBN_BSTP PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPBN IBN_BSTN PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPT1 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPT2 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPI VREF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the resistor share of VREF
+XMPM1 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two units of spare current into S_REF, which the follower's shunt takes back
+XMPM2 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input common-mode sense
 * W = 0.35 um, L = 110 um, about 100 kOhm each
 XRS1 VINP VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 XRS2 VINN VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 
-* S_REF tracker
-* pfet lvt of the input pair's length in its own well; W = 3.25 um sets Vov near 0.33 V at 5 uA
-XMTK VSS VCMIN S_REF S_REF sky130_fd_pr__pfet_01v8_lvt W=3.25 L=2 ad=0.94 as=0.94 pd=7.08 ps=7.08
+* overdrive reference
+* VREF - G0 = Rb (I_PREF + (VDD - VREF) / Ra), with about 30 % from the supply. The supply share
+* falls at the slow corners, where the resistor share rises, so the pair's overdrive holds within
+* a few percent over the five corners
+XRVB1 VREF rvb_1 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRVB2 rvb_1 rvb_2 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRVB3 rvb_2 G0 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRVC1 G0 rvc_1 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+* Rc lifts G0 near 0.27 V, so the servo inputs leave its tail room at ff_hot
+XRVC2 rvc_1 rvc_2 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRVC3 rvc_2 rvc_3 VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRVC4 rvc_3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=17
+XRVA1 VDD rva_1 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+* Ra, twelve units of about 108 kOhm
+XRVA2 rva_1 rva_2 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA3 rva_2 rva_3 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA4 rva_3 rva_4 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA5 rva_4 rva_5 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA6 rva_5 rva_6 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA7 rva_6 rva_7 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA8 rva_7 rva_8 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA9 rva_8 rva_9 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA10 rva_9 rva_10 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA11 rva_10 rva_11 VSS sky130_fd_pr__res_high_po W=0.35 L=110
+XRVA12 rva_11 VREF VSS sky130_fd_pr__res_high_po W=0.35 L=110
 
-* I_C2 copies
-* pfet lvt, W = 8 um, L = 1 um: the IC2 diode stays above 0.7 V and the copy into S_REF saturated at 14 uA
-XMC2 IC2 IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC2S S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC2N NC2 IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* L = 2 um for matching between the diode and the V_T sink
-XMNC2 NC2 NC2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNT V_T NC2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* overdrive pair
+* units of the S_REF tracker; MRA carries a quarter of MRB's current, so its overdrive is half
+* of MRB's, and the servo sets VREF - G0 between their gates: Vov(MRB) = 2 (VREF - G0) in square law,
+* whatever beta is
+XMRB VSS G0 SB SB sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRA VSS VREF SA SA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* servo legs, one servo-driven unit and one trickle unit each
+* the trickle units are PREF copies of about 0.12 uA that keep the servo inputs conducting
+* when the servo side carries nothing; every leg has one, so the 1:4 ratio holds
+XMLA SA SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA SA PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB1 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB2 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB3 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB4 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB1 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFB2 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFB3 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFB4 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* servo amplifier
+* lvt NMOS pair so the tail holds at ff_hot, where SA and SB sit near 0.6 V; loads repeat the
+* leg unit at the same current, so SERVO_OUT sits at the diode's level
+XMS1 OA SB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 SERVO_OUT SA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSL1 OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSL2 SERVO_OUT OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS SERVO_OUT VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* dominant pole of the servo, to VDD as the leg gates follow the supply
+
+* S_REF tracker, a flipped voltage follower
+* MTK is one unit of the overdrive pair and carries exactly MRB's current from the FOLLOWER
+* sinks; MSH takes whatever else reaches S_REF (R1's I_C2 and the spare), so I_C2 does not
+* move the tracker's overdrive
+XMTK FOLLOWER_OUT VCMIN S_REF S_REF sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSH S_REF FOLLOWER_IN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, so FOLLOWER stays low and MTK keeps its drain room at ff_hot
+XCF FOLLOWER_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCM FOLLOWER_OUT S_REF sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+* dominant pole of the follower, below the S_REF pole
+
+* tracker current
+* one leg into a one-unit diode, four sink units: MRB's current
+XMLT NTD SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFT NTD PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD NTD NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTS1 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTS2 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTS3 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTS4 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* S_REF supply
+* four legs for the tracker, and the I_C2 / 2 diode copied twice for R1
+XMLS1 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS2 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS3 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS4 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFS1 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFS2 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFS3 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFS4 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2A IC2 IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pfet lvt, two diode units and four copies, so the copies hold with 0.25 V at ss_cold; L = 2 um
+* keeps the copy within a few percent while its Vsd runs from 0.2 V to 1 V
+XMC2B IC2 IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC2S1 S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC2S2 S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC2S3 S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC2S4 S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * R1
-* W = 1.41 um, L = 48 um sets Vds = I_C2 R1 near 150 mV at 13.5 uA
+* the generator's own I_C2 output sinks R1's current at V_T, so no copy sits between I_C2 and Vds;
+* W = 1.41 um, L = 48 um sets Vds = I_C2 R1 near 170 mV at maximum gain
 XR1 S_REF V_T VSS sky130_fd_pr__res_high_po W=1.41 L=48
 
 * wire loads
 cw_iref IREF VSS 5f
-cw_pref PREF VSS 10f
-cw_nc2 NC2 VSS 2f
+cw_pref PREF VSS 20f
 cw_ic2 IC2 VSS 5f
 cw_vcmin VCMIN VSS 5f
-cw_s_ref S_REF VSS 5f
+cw_s_ref S_REF VSS 10f
 cw_v_t V_T VSS 5f
+cw_vref VREF VSS 5f
+cw_sa SA VSS 5f
+cw_sb SB VSS 5f
+cw_tail TAIL VSS 2f
+cw_oa OA VSS 2f
+cw_servo SERVO_OUT VSS 10f
+cw_follower FOLLOWER_OUT VSS 5f
+cw_ntd NTD VSS 2f
+cw_g0 G0 VSS 2f
+cw_rvb_1 rvb_1 VSS 1f
+cw_rvb_2 rvb_2 VSS 1f
+cw_rvc_1 rvc_1 VSS 1f
+cw_rvc_2 rvc_2 VSS 1f
+cw_rvc_3 rvc_3 VSS 1f
+cw_rva_1 rva_1 VSS 1f
+cw_rva_2 rva_2 VSS 1f
+cw_rva_3 rva_3 VSS 1f
+cw_rva_4 rva_4 VSS 1f
+cw_rva_5 rva_5 VSS 1f
+cw_rva_6 rva_6 VSS 1f
+cw_rva_7 rva_7 VSS 1f
+cw_rva_8 rva_8 VSS 1f
+cw_rva_9 rva_9 VSS 1f
+cw_rva_10 rva_10 VSS 1f
+cw_rva_11 rva_11 VSS 1f
 .ends vga_bias

@@ -1,5 +1,5 @@
 * albvga pseudo-exponential V-to-I generator
-.subckt vga_vtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 IC2 SVN_OUT SVN_IN SVP_OUT SVP_IN
+.subckt vga_vtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 IC2 IC2_COPY SVN_OUT SVN_IN SVP_OUT SVP_IN
 
 * bias trees, 18 units each so one unit carries I0 = 5 uA / 18
 XMBN1 IBN_VTOI IBN_VTOI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -110,17 +110,17 @@ XRPCG5 rpcg_4 rpcg_5 VSS sky130_fd_pr__res_high_po W=0.35 L=250
 XRPCG6 rpcg_5 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=250
 
 * NMOS square-law pair
-XMNR drn gnr sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNR drn gnr sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 * L = 12 um keeps square law; W/L = 0.035 sets Vov0 near 0.27 V at I0
-XMNC1 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC1 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 * eight reference units
-XMNC2 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC3 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC4 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC5 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC6 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC7 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNC8 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNC2 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMNC3 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMNC4 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMNC5 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMNC6 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMNC7 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMNC8 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 XMNT sn SVN_IN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * W/L = 2.5 keeps Vdsat near 0.2 V at the 9 uA maximum
 
@@ -167,17 +167,17 @@ XCCN SVN_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * dominant pole of the NMOS servo
 
 * PMOS square-law pair in its own well
-XMPR drp gpr sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMPR drp gpr sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * W/L = 0.13 with m = 0.6 puts y_p on the y_n range; lower W/L costs tail headroom at ss_cold
-XMPC1 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMPC1 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * eight reference units
-XMPC2 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMPC3 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMPC4 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMPC5 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMPC6 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMPC7 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMPC8 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=1.6 L=12 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMPC2 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPC3 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPC4 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPC5 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPC6 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPC7 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMPC8 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMPT sp SVP_IN VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * regular Vth keeps SVP below VDD - 0.3 V at ff_hot; W/L = 15 for 0.15 V Vdsat at 9 uA
 
@@ -264,6 +264,16 @@ XMSO15 IC2 nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.5
 XMSO16 IC2 nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMSO17 IC2 nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMSO18 IC2 nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSP1 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* nine units give I_C2 / 2 for the S_REF supply; IC2 itself sinks R1's current directly
+XMSP2 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSP3 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSP4 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSP5 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSP6 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSP7 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSP8 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMSP9 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * I_C1 = 2 (0.8 I0 + I_P)
 XMOR1 IC1 d0p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=3 ad=1.392 as=1.392 pd=10.18 ps=10.18

@@ -7,11 +7,14 @@ import numpy as np
 
 from measure.bandwidth import bandwidth
 from measure.gainlaw import gain_law, tone_amplitude
+from measure.generator import FLOOR_C1, FLOOR_C2, end_y, fit_y
 from measure.loopgain import phase_margin, tian_loop_gain
 from measure.rawfile import RawFileError, read_raw
 from measure.showtable import instance, read_show, saturation_margins
+from measure.startup import settle_time
 from measure.stats import worst_distance, worst_high, worst_low
 from measure.thd import thd_db
+from measure.triode import floor_fit, overdrive, triode_margin
 
 
 def run_folder():
@@ -124,8 +127,8 @@ def bench_offset():
 
 # phase margin of every loop
 def bench_stability():
-    # three control levels, seven break points, two injections each
-    plots = plots_of("stability.raw", 42)
+    # three control levels, nine break points, two injections each
+    plots = plots_of("stability.raw", 54)
     margins = {}
     for voltage_run, current_run in zip(plots[0::2], plots[1::2]):
         loop = [name for name in voltage_run.names if name.startswith("loop_")]
@@ -136,7 +139,7 @@ def bench_stability():
         gain = tian_loop_gain(voltage_run["probe_driver"], voltage_run["probe_load"],
                               current_run["probe_current"])
         margins.setdefault(name, []).append(phase_margin(frequency, gain))
-    for name in ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "cmfb"):
+    for name in ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "cmfb", "bias_servo", "bias_follower"):
         if name not in margins:
             raise RawFileError(f"stability.raw has no record of loop {name}")
         show(f"pm_{name}_deg", min(margins[name]))
@@ -182,6 +185,13 @@ def bench_vtoi():
         for label, index in (("min", 0), ("mid", 7), ("max", 14)):
             show(f"{name}_{label}_ua", values[index] * 1e6)
 
+    # y of the whole law, and of each pair from its own end currents
+    y, kappa = fit_y(control, ic2 / ic1)
+    show("y", y)
+    show("kappa", kappa)
+    show("y_n", end_y(ic2[-1] / ic2[0], FLOOR_C2))
+    show("y_p", end_y(ic1[0] / ic1[-1], FLOOR_C1))
+
 
 # operating points at three control levels
 def bench_op():
@@ -190,17 +200,29 @@ def bench_op():
     folder = run_folder()
     worst_vtoi = (np.inf, "")
     amplifier_low = amplifier_high = np.inf
+    overdrives, currents, pair_vds, resistor_drops = [], [], [], []
 
     for index, (label, level, signal) in enumerate(zip(("min", "mid", "max"), levels, signals)):
         devices = read_show(os.path.join(folder, f"show_{index}"))
 
-        # triode pair
+        # triode pair, both sides
         triode = instance(devices, "m.xdut.xcore.xmip1")
-        show(f"vov_{label}_mv", (abs(triode["vgs"]) - abs(triode["vth"])) * 1000)
+        other = instance(devices, "m.xdut.xcore.xmin1")
+        show(f"vov_{label}_mv", overdrive(triode) * 1000)
         show(f"vds_{label}_mv", abs(triode["vds"]) * 1000)
+        overdrives += [overdrive(triode), overdrive(other)]
         drain = signal["v(xdut.dp)"] - signal["v(xdut.dn)"]
         gate = signal["v(vinp)"] - signal["v(vinn)"]
         show(f"t_f_{label}", 1 + triode["gds"] / triode["gm"] * float(np.real(drain[0] / gate[0])))
+
+        # Vds against I_C2 and the drop across R1
+        currents.append(settled_mean(level, level["i_r1"]))
+        pair_vds.append((abs(triode["vds"]) + abs(other["vds"])) / 2)
+        resistor_drops.append(settled_mean(level, level["v(xdut.s_ref)"] - level["v(xdut.v_t)"]))
+        show(f"i_c2_{label}_ua", currents[-1] * 1e6)
+        show(f"vds_offset_{label}_mv", (pair_vds[-1] - resistor_drops[-1]) * 1000)
+        if label == "max":
+            show("triode_margin_mv", min(triode_margin(triode), triode_margin(other)) * 1000)
 
         # fixed current into each fold drain
         for side in ("p", "n"):
@@ -222,10 +244,38 @@ def bench_op():
         balance = level["v(voutp)"] + level["v(voutn)"] - 2 * level["v(vbias)"]
         show(f"dda_input_{label}_mv", settled_mean(level, balance) * 1000)
 
+    show("vov_low_mv", worst_low(overdrives) * 1000)
+    show("vov_high_mv", worst_high(overdrives) * 1000)
+
+    # the floor c of the pair's Vds, and of the drop across R1 alone
+    resistance, floor = floor_fit(currents, pair_vds)
+    show("r1_fit_kohm", resistance / 1000)
+    show("vds_floor_mv", floor * 1000)
+    show("vds_floor_abs_mv", abs(floor) * 1000)
+    show("r1_floor_mv", floor_fit(currents, resistor_drops)[1] * 1000)
+
     show("ea_out_low_margin_mv", amplifier_low * 1000)
     show("ea_out_high_margin_mv", amplifier_high * 1000)
     print(f"worst generator device: {worst_vtoi[1]}")
     show("vtoi_margin_mv", worst_vtoi[0] * 1000)
+
+
+# bias start-up from a forced zero-current state
+def bench_startup():
+    settled = plots_of("startup_op.raw", 1)[0]
+    record = plots_of("startup.raw", 1)[0]
+    target = scalar(settled, "tracker")
+    time = np.real(record["time"])
+    tracker = np.real(record["tracker"])
+    s_ref = np.real(record["s_ref"])
+    if target <= 0:
+        raise ValueError("the settled tracker current is not positive")
+
+    show("tracker_settled_ua", target * 1e6)
+    show("tracker_initial_ua", abs(tracker[0]) * 1e6)
+    show("tracker_ratio", tracker[-1] / target)
+    show("s_ref_error_mv", (s_ref[-1] - scalar(settled, "s_ref")) * 1000)
+    show("settle_us", settle_time(time, tracker, target, 0.01) * 1e6)
 
 
 # early voltage of the output devices against their current
@@ -256,6 +306,7 @@ BENCHES = {
     "devices": bench_devices,
     "vtoi": bench_vtoi,
     "op": bench_op,
+    "startup": bench_startup,
 }
 
 

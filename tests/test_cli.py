@@ -1,6 +1,8 @@
 import shutil
 from pathlib import Path
 
+import pytest
+
 from measure.__main__ import main
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -38,3 +40,41 @@ def test_short_record_count_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["ac"]) == 1
     assert "1 records, not 15" in capsys.readouterr().err
+
+
+def ascii_raw(plotname, names, rows):
+    lines = ["Title: albvga start-up case", "Date: Wed Dec 23 05:00:00  2026", f"Plotname: {plotname}",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.12e}")
+        lines += [f"\t{value:.12e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def write_startup_case(folder, final_current):
+    (folder / "startup_op.raw").write_text(ascii_raw("Operating Point", ["tracker", "s_ref"], [[4e-6, 1.15]]))
+    rows = []
+    for step in range(200):
+        time = step * 1e-7
+        current = final_current * (1 - 2.718281828 ** (-time / 1e-6))
+        rows.append([time, current, 1.15 * current / 4e-6])
+    (folder / "startup.raw").write_text(ascii_raw("Transient Analysis", ["time", "tracker", "s_ref"], rows))
+
+
+def test_startup_from_zero_reaches_its_operating_point(monkeypatch, tmp_path, capsys):
+    write_startup_case(tmp_path, 4e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["startup"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["tracker_initial_ua"]) == 0.0
+    assert float(printed["tracker_ratio"]) == pytest.approx(1.0, abs=1e-6)
+    assert float(printed["settle_us"]) == pytest.approx(4.7, abs=0.1)
+
+
+def test_startup_that_ends_elsewhere_fails(monkeypatch, tmp_path, capsys):
+    write_startup_case(tmp_path, 2e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["startup"]) == 1
+    assert "settling band" in capsys.readouterr().err
