@@ -42,30 +42,24 @@ XRS1 VINP VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 XRS2 VINN VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 
 * overdrive reference
-* VREF - G0 = Rb (I_PREF + (VDD - VREF) / Ra), with about 30 % from the supply. The supply share
-* falls at the slow corners, where the resistor share rises, so the pair's overdrive holds within
-* a few percent over the five corners
-XRVB1 VREF rvb_1 VSS sky130_fd_pr__res_high_po W=0.35 L=17
-XRVB2 rvb_1 rvb_2 VSS sky130_fd_pr__res_high_po W=0.35 L=17
-XRVB3 rvb_2 G0 VSS sky130_fd_pr__res_high_po W=0.35 L=17
-XRVC1 G0 rvc_1 VSS sky130_fd_pr__res_high_po W=0.35 L=17
-* Rc lifts G0 near 0.27 V, so the servo inputs leave its tail room at ff_hot
-XRVC2 rvc_1 rvc_2 VSS sky130_fd_pr__res_high_po W=0.35 L=17
-XRVC3 rvc_2 rvc_3 VSS sky130_fd_pr__res_high_po W=0.35 L=17
-XRVC4 rvc_3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=17
-XRVA1 VDD rva_1 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-* Ra, twelve units of about 108 kOhm
-XRVA2 rva_1 rva_2 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA3 rva_2 rva_3 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA4 rva_3 rva_4 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA5 rva_4 rva_5 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA6 rva_5 rva_6 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA7 rva_6 rva_7 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA8 rva_7 rva_8 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA9 rva_8 rva_9 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA10 rva_9 rva_10 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA11 rva_10 rva_11 VSS sky130_fd_pr__res_high_po W=0.35 L=110
-XRVA12 rva_11 VREF VSS sky130_fd_pr__res_high_po W=0.35 L=110
+* VREF - G0 = Rb (I_PREF + (VDD - VREF) / Ra), 40 % of it from the supply. The supply share falls
+* at the slow corners, where the resistor share rises, so the pair's overdrive holds within a
+* few percent over the five corners
+XRVB1 VREF rvb_1 VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
+XRVB2 rvb_1 G0 VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
+XRVC1 G0 rvc_1 VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
+* Rc lifts G0 near 0.28 V, so the servo inputs leave its tail room at ff_hot
+XRVC2 rvc_1 rvc_2 VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
+XRVC3 rvc_2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
+XRVA1 VDD rva_1 VSS sky130_fd_pr__res_high_po W=0.35 L=105
+* Ra, eight units of about 103 kOhm
+XRVA2 rva_1 rva_2 VSS sky130_fd_pr__res_high_po W=0.35 L=105
+XRVA3 rva_2 rva_3 VSS sky130_fd_pr__res_high_po W=0.35 L=105
+XRVA4 rva_3 rva_4 VSS sky130_fd_pr__res_high_po W=0.35 L=105
+XRVA5 rva_4 rva_5 VSS sky130_fd_pr__res_high_po W=0.35 L=105
+XRVA6 rva_5 rva_6 VSS sky130_fd_pr__res_high_po W=0.35 L=105
+XRVA7 rva_6 rva_7 VSS sky130_fd_pr__res_high_po W=0.35 L=105
+XRVA8 rva_7 VREF VSS sky130_fd_pr__res_high_po W=0.35 L=105
 
 * overdrive pair
 * units of the S_REF tracker; MRA carries a quarter of MRB's current, so its overdrive is half
@@ -89,8 +83,8 @@ XMFB3 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 p
 XMFB4 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * servo amplifier
-* lvt NMOS pair so the tail holds at ff_hot, where SA and SB sit near 0.6 V; loads repeat the
-* leg unit at the same current, so SERVO_OUT sits at the diode's level
+* lvt NMOS pair so the tail holds at ff_hot, where SA and SB sit lowest; the loads repeat the
+* leg unit at about the same current, so SERVO_OUT sits at the diode's level
 XMS1 OA SB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2 SERVO_OUT SA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSL1 OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -107,7 +101,8 @@ XMSH S_REF FOLLOWER_IN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.
 * lvt, so FOLLOWER stays low and MTK keeps its drain room at ff_hot
 XCF FOLLOWER_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 XCM FOLLOWER_OUT S_REF sky130_fd_pr__cap_mim_m3_1 W=40 L=40
-* dominant pole of the follower, below the S_REF pole
+* about 3 pF across MSH splits the follower's poles: FOLLOWER dominates and the S_REF pole moves
+* past the crossover. Without it the loop had 21 deg at tt and pulled the replica loops down too
 
 * tracker current
 * one leg into a one-unit diode, four sink units: MRB's current
@@ -140,7 +135,7 @@ XMC2S4 S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd
 
 * R1
 * the generator's own I_C2 output sinks R1's current at V_T, so no copy sits between I_C2 and Vds;
-* W = 1.41 um, L = 48 um sets Vds = I_C2 R1 near 170 mV at maximum gain
+* W = 1.41 um, L = 48 um sets Vds = I_C2 R1 near 180 mV at maximum gain, tt
 XR1 S_REF V_T VSS sky130_fd_pr__res_high_po W=1.41 L=48
 
 * wire loads
@@ -160,10 +155,8 @@ cw_follower FOLLOWER_OUT VSS 5f
 cw_ntd NTD VSS 2f
 cw_g0 G0 VSS 2f
 cw_rvb_1 rvb_1 VSS 1f
-cw_rvb_2 rvb_2 VSS 1f
 cw_rvc_1 rvc_1 VSS 1f
 cw_rvc_2 rvc_2 VSS 1f
-cw_rvc_3 rvc_3 VSS 1f
 cw_rva_1 rva_1 VSS 1f
 cw_rva_2 rva_2 VSS 1f
 cw_rva_3 rva_3 VSS 1f
@@ -171,8 +164,4 @@ cw_rva_4 rva_4 VSS 1f
 cw_rva_5 rva_5 VSS 1f
 cw_rva_6 rva_6 VSS 1f
 cw_rva_7 rva_7 VSS 1f
-cw_rva_8 rva_8 VSS 1f
-cw_rva_9 rva_9 VSS 1f
-cw_rva_10 rva_10 VSS 1f
-cw_rva_11 rva_11 VSS 1f
 .ends vga_bias
