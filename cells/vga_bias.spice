@@ -45,12 +45,12 @@ XRS2 VINN VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 * VREF - G0 = Rb (I_PREF + (VDD - VREF) / Ra), 40 % of it from the supply. The supply share falls
 * at the slow corners, where the resistor share rises, so the pair's overdrive holds within a
 * few percent over the five corners
-XRVB1 VREF rvb_1 VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
-XRVB2 rvb_1 G0 VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
-XRVC1 G0 rvc_1 VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
+XRVB1 VREF rvb_1 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XRVB2 rvb_1 G0 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XRVC1 G0 rvc_1 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 * Rc lifts G0 near 0.28 V, so the servo inputs leave its tail room at ff_hot
-XRVC2 rvc_1 rvc_2 VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
-XRVC3 rvc_2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=22.5
+XRVC2 rvc_1 rvc_2 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XRVC3 rvc_2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 XRVA1 VDD rva_1 VSS sky130_fd_pr__res_high_po W=0.35 L=105
 * Ra, eight units of about 103 kOhm
 XRVA2 rva_1 rva_2 VSS sky130_fd_pr__res_high_po W=0.35 L=105
@@ -62,33 +62,37 @@ XRVA7 rva_6 rva_7 VSS sky130_fd_pr__res_high_po W=0.35 L=105
 XRVA8 rva_7 VREF VSS sky130_fd_pr__res_high_po W=0.35 L=105
 
 * overdrive pair
-* units of the S_REF tracker; MRA carries a quarter of MRB's current, so its overdrive is half
-* of MRB's, and the servo sets VREF - G0 between their gates: Vov(MRB) = 2 (VREF - G0) in square law,
-* whatever beta is
-XMRB VSS G0 SB SB sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRA VSS VREF SA SA sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the W/L of the S_REF tracker at four times its area, so their Vth mismatch moves the overdrive
+* half as much; MRA carries a quarter of MRB's current, so its overdrive is half of MRB's, and
+* the servo sets VREF - G0 between their gates: Vov(MRB) = 2 (VREF - G0) in square law, whatever
+* beta is
+XMRB VSS G0 SB SB sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRA VSS VREF SA SA sky130_fd_pr__pfet_01v8_lvt W=6 L=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * servo legs, one servo-driven unit and one trickle unit each
+* W = 8 um, L = 4 um: 32 um2 keeps the 1:4 ratio and the tracker's copy within about 2 %, since
+* at 0.15 V of overdrive a leg's current moves 1.3 % for each mV of Vth
 * the trickle units are PREF copies of about 0.12 uA that keep the servo inputs conducting
 * when the servo side carries nothing; every leg has one, so the 1:4 ratio holds
-XMLA SA SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLA SA SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFA SA PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLB1 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB2 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB3 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLB4 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLB1 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLB2 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLB3 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLB4 SB SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFB1 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFB2 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFB3 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFB4 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * servo amplifier
-* lvt NMOS pair so the tail holds at ff_hot, where SA and SB sit lowest; the loads repeat the
+* lvt NMOS pair of 64 um2 each, whose offset counts twice in the overdrive; lvt so the tail holds at
+* ff_hot, where SA and SB sit lowest; the loads repeat the
 * leg unit at about the same current, so SERVO_OUT sits at the diode's level
-XMS1 OA SB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 SERVO_OUT SA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSL1 OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSL2 SERVO_OUT OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1 OA SB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS2 SERVO_OUT SA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSL1 OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSL2 SERVO_OUT OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCS SERVO_OUT VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * dominant pole of the servo, to VDD as the leg gates follow the supply
 
@@ -105,21 +109,21 @@ XCM FOLLOWER_OUT S_REF sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * past the crossover. Without it the loop had 21 deg at tt and pulled the replica loops down too
 
 * tracker current
-* one leg into a one-unit diode, four sink units: MRB's current
-XMLT NTD SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one leg into a one-unit diode, four sink units: MRB's current; W = 4 um, L = 8 um for matching
+XMLT NTD SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFT NTD PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD NTD NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTS1 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTS2 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTS3 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTS4 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTD NTD NTD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS1 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS2 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS3 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTS4 FOLLOWER_OUT NTD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * S_REF supply
 * four legs for the tracker, and the I_C2 / 2 diode copied twice for R1
-XMLS1 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS2 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS3 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLS4 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLS1 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLS2 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLS3 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLS4 S_REF SERVO_IN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFS1 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFS2 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFS3 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
