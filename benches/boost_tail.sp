@@ -5,8 +5,9 @@ albvga boost tail loops by Tian's method
 * top level with each boost's tail loop opened between its drive and the tail gate
 .subckt albvga_tail_probed VDD VSS IREF VBIAS VCTRL VINP VINN VOUTP VOUTN
 xbias VDD VSS IREF VINP VINN IC2 VCMIN S_REF V_T
-+ IBN_VTOI IBP_VTOI IBN_CORE IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN vga_bias
-xvtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 IC2 SVN SVN SVP SVP vga_vtoi
++ IBN_VTOI IBP_VTOI IBN_CORE IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN
++ SERVO SERVO FOLLOWER FOLLOWER vga_bias
+xvtoi VDD VSS VBIAS VCTRL IBN_VTOI IBP_VTOI IC1 V_T IC2 SVN SVN SVP SVP vga_vtoi
 xea_source VDD VSS S_R S_REF V3 IBN_SRC vga_ea
 xea_drain VDD VSS V_T D_R VC_R IBN_DRN vga_ea
 xboost_p VDD VSS V_T DP VCP IBN_BSTP d_tailp l_tailp vga_boost

@@ -138,7 +138,7 @@ def probe_runs(gain, driver_impedance, load_impedance):
 
 def stability_case(folder, cm_gains_db):
     frequency = np.logspace(1, 9, 161)
-    loops = ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "boost", "cmfb")
+    loops = ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "boost", "cmfb", "bias_servo", "bias_follower")
     for level_gain_db in cm_gains_db:
         for loop in loops:
             dc = 10 ** (level_gain_db / 20) if loop == "cmfb" else 300.0

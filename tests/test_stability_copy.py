@@ -58,11 +58,12 @@ def compare(top, probed):
     return problems
 
 
-def test_probed_top_level_repeats_albvga():
-    print("comparing benches/stability.sp with cells/albvga.spice")
+def test_probed_top_levels_repeat_albvga():
     top = instances(ROOT / "cells" / "albvga.spice", "albvga")
-    probed = instances(ROOT / "benches" / "stability.sp", "albvga_probed")
-    assert compare(top, probed) == []
+    for bench, subcircuit in (("stability.sp", "albvga_probed"), ("boost_tail.sp", "albvga_tail_probed")):
+        print(f"comparing benches/{bench} with cells/albvga.spice")
+        probed = instances(ROOT / "benches" / bench, subcircuit)
+        assert compare(top, probed) == []
 
 
 def test_a_changed_net_is_found():
