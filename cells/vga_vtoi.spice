@@ -111,7 +111,7 @@ XRPCG6 rpcg_5 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=250
 
 * NMOS square-law pair
 XMNR drn gnr sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-* L = 12 um keeps square law; W/L = 0.035 sets Vov0 near 0.27 V at I0
+* L = 12 um keeps square law; W/L = 0.046 sets Vov0 near 0.24 V at I0, for y near 0.66 at 85 C
 XMNC1 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 * eight reference units
 XMNC2 dcn gnc sn VSS sky130_fd_pr__nfet_01v8_lvt W=0.55 L=12 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
@@ -168,7 +168,8 @@ XCCN SVN_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 
 * PMOS square-law pair in its own well
 XMPR drp gpr sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
-* W/L = 0.13 with m = 0.6 puts y_p on the y_n range; lower W/L costs tail headroom at ss_cold
+* W/L = 0.175 with m = 0.6 puts y_p near y_n (0.68 against 0.75 at tt); y is set for the hot corners, and lower
+* W/L costs tail headroom at ss_cold
 XMPC1 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * eight reference units
 XMPC2 dcp gpc sp sp sky130_fd_pr__pfet_01v8_lvt W=2.1 L=12 ad=0.609 as=0.609 pd=4.78 ps=4.78
