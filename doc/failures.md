@@ -54,3 +54,38 @@ block or whole-circuit benches named, schematic, at the corner given.
 |---|---|---|
 | The gain span at tt fell from 35.8 dB to 32.8 dB with the second generator, and ff_hot gives 27.7 dB. | The output resistance spans only 5.2 times for 9.9 times in I_PO (ac and op benches, tt), because the Early voltage of the lvt output sources rises from 3.3 V to 6.7 V with current; and y falls with sqrt(beta) when hot. | Output sources at L = 1.5 um instead of 0.75 um were tried (ac bench, tt): 34.0 dB of span but 1.1 MHz of bandwidth and 117 mV of common mode, so they were not kept. Open: listed under gain_span in signoff/pending. |
 | The stability bench printed no loop at all. | ngspice does not expand `${probe}_d`, and reads `@v.xdut.v$probe[acmag]` as an index into `probe`. | Nodes named d_PROBE and l_PROBE, and `alter v.xdut.v$probe acmag = 1`. |
+
+## Third edition: vga_ea and vga_boost
+
+| what failed | cause | fix |
+|---|---|---|
+| The replica loops had 17 to 42 deg and the boost loops 17 to 30 deg of phase margin with the first high-gain cells (stability, every corner). | The boost's Gm had tripled (crossover 9 to 10 MHz), and a 12 x 12 um error-amplifier mirror put a pole near 1.2 MHz. | 4.4 pF at the boost output, 7.2 pF at the error-amplifier output, and a mirror of W = 3, L = 5 um at 0.31 uA: 60.5 to 93.6 deg. |
+| The error amplifier's offset sigma was 0.64 mV (amplifiers, tt, 30 samples). | The mirror and the lvt sources dominated at a 3:4:1 split of tail, source and branch currents. | A 7:8:1 split with a 0.31 uA branch: 0.41 to 0.42 mV. |
+| The boost tail loop had 44 to 46 deg in the circuit against 57 to 64 deg alone (boost_tail). | Below its own crossover the boost loop doubles the tail loop's gain, which lags it from 2 to 10 MHz. | 3.6 kOhm of res_high_po in series with the 4 pF tail capacitor (a zero near 11 MHz): 68 to 81.5 deg. |
+| The first boost had 31.5 nV/rtHz of input noise at tt (a diagnostic deck of the amplifier alone). | The model gives the weak-inversion pair about twice the shot noise, and the sinks ran at a gm/Id near 9.5. | 8.75 uA a side and sinks at 1.25 uA: 22.5 nV/rtHz at tt, 26 at ff_hot. |
+| A pfet_01v8_lvt at L = 40 um stopped ngspice. | The kit's lvt models end at L = 20.2 um. | L = 20 um. |
+| Two devices named XNC1 stopped ngspice. | A name clash. | The bias feeds renamed XNV. |
+
+## Third edition: vga_core
+
+| what failed | cause | fix |
+|---|---|---|
+| I_PO / I_C1 at maximum gain ran from 1.05 (ss_cold) to 8.3 (ff_hot) with lvt output sources at L = 0.35 um fed from a weak-inversion diode (ac, bw and op benches). | DIBL across a drain gap: the diode sat at 0.02 to 0.5 V, the outputs at 0.8 to 1.0 V. | Long lvt copies in strong inversion, and ro set by nfet MO1 at L = 0.15 um. |
+| The first circuit's output offset (128 mV sigma). | pfet_01v8_lvt mismatch is 10.9 mV um against 3.36 for nfet_01v8, and the lvt output sources gave about 80 mV a side. | ro set by nfet devices, and large, long current copies: 106 mV sigma with the old amplifiers (offset, 30 samples). |
+| A 10 uA MPM against the 5 uA of MO2 left a fixed current in MO1, and ro spanned only 5.5 times at tt (op). | Fixed conductances were 27 percent at maximum gain. | MPM set to exactly A13 * I_M. |
+| The common-mode amplifier's output copies ran in weak inversion (lvt W = 2 um, L = 4 um), and output_cm_mismatch was 30.8 mV (offset, 30 samples). | One-unit copies mismatch by about 10 percent there. | W = 1 um, L = 8 um in strong inversion: 15.9 mV. |
+| MO1 at 60 units a side was tried and not kept. | Its drain capacitance cut the bandwidth at ss_cold from 1.45 to 1.27 MHz for 1 nV/rtHz less noise (bw, noise). | 40 units a side. |
+| A degeneration resistor in the I_C1 diode as pre-distortion was tried and not kept. | It extends the minimum-gain end, which tilts the best line at ss_cold (ac: +0.65 to +1.0 dB of span at ff_hot, best-line error 1.31 to 1.35 dB at ss_cold). | Not kept. |
+
+## Third edition: vga_bias and vga_vtoi
+
+| what failed | cause | fix |
+|---|---|---|
+| The floor c of Vds = I_C2 R1 + c was 5.5 to 10.8 mV (op). | The I_C2 copy into R1 was 21 percent high at 1.1 uA. | R1 sunk by the generator's own I_C2 output: the drop across R1 fits through zero at every corner. |
+| The overdrive servo's tail sat in triode at tt (Vds 0.18 V against Vdsat 0.27 V, a diagnostic deck). | The overdrive pair's gates at VSS left the inputs too low. | G0 lifted to about 0.28 V. |
+| The servo sat 15 mV off balance at ss_cold with its output at 0.38 V (diagnostic deck). | Regular-Vth legs needed 1.24 V of Vsg. | lvt legs and loads. |
+| The follower shunt was cut off at ss_cold, maximum gain (follower node at 0.21 V, diagnostic deck). | The I_C2 copy was 16 percent short at 0.22 V of Vsd with L = 1 um. | Copies at L = 2 um and half the current density, with a 5 uA spare. |
+| The follower loop had 21 deg at tt, and more capacitance at its node pulled ea_source and ea_drain to 47 and 50 deg (stability). | The S_REF pole sat near the crossover. | A 3 pF Miller capacitor across the shunt: 55.7 deg worst, replica loops 57 to 78 deg. |
+| The triode overdrive ran from 327 mV (ss_cold) to 358 mV (ff_hot), then from 332 to 358 mV the other way (op). | The supply's share of the overdrive reference was 51 percent, then 30 percent. | 40 percent: 342.7 to 348.2 mV over the five corners. |
+| The overdrive sigma was 19.8 mV over 30 samples at tt (op). | Leg current mismatch at 0.15 V of overdrive, and a small overdrive pair. | Four times the area for the pair, the legs and the tracker copy: 14 mV. |
+| An overdrive pair of W = 12, L = 8 um moved Vov 12 mV more cold than hot (op). | Beta at L = 8 um against L = 2 um changes with temperature. | W = 6, L = 4 um. |
