@@ -3,6 +3,22 @@ albvga operating points at three control levels
 .include cells/albvga.spice
 .include benches/fixture.spice
 
+* sense copies of core devices, each held at its original's terminal voltages
+* The drawn core's extraction renumbers its devices, so the device table reads these copies,
+* which carry no current of the circuit.
+ESP_S sp_s 0 xdut.xcore.s 0 1
+ESP_G sp_g 0 vinp 0 1
+ESP_D sp_d 0 xdut.dp 0 1
+XSENSEP sp_d sp_g sp_s sp_s sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+ESN_G sn_g 0 vinn 0 1
+ESN_D sn_d 0 xdut.dn 0 1
+XSENSEN sn_d sn_g sp_s sp_s sky130_fd_pr__pfet_01v8_lvt W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+ESM_G sm_g 0 xdut.ibp_core 0 1
+ESMP_D smp_d 0 xdut.xcore.fp 0 1
+ESMN_D smn_d 0 xdut.xcore.fn 0 1
+XSENSEMP smp_d sm_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSENSEMN smn_d sm_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
 .control
 set appendwrite
 save all @r.xdut.xbias.xr1.rbody[i]

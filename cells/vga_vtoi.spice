@@ -224,9 +224,11 @@ XMOPP2 SVP_OUT otap_m VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.5
 XCCP SVP_OUT VDD sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * dominant pole of the PMOS servo
 
-* I_C2 = 2 (I0 + I_N)
+* I_C2 = 2 (2 I0 + I_N)
 XMSR nsum d0n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bias copy of I0, kept off the servo node
+XMSR2 nsum d0n VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second copy: a floor term of 0.25 instead of 0.125 halves the I_C2 ratio, which keeps the triode Vds up at minimum gain
 XMSC1 nsum dcn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * copies of the control drain diodes
 XMSC2 nsum dcn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -276,10 +278,11 @@ XMSP7 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=
 XMSP8 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMSP9 IC2_COPY nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* I_C1 = 2 (0.8 I0 + I_P)
+* I_C1 = 2 (1.2 I0 + I_P)
 XMOR1 IC1 d0p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=3 ad=1.392 as=1.392 pd=10.18 ps=10.18
-* 0.8 of an I0 unit each, so the floor term is 0.1 instead of 0.125; this offsets the end compression of the real devices
+* 0.8 of an I0 unit each, so the floor term is 0.15 against 0.25 on the I_C2 side; the lower floor offsets the end compression of the real devices
 XMOR2 IC1 d0p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=3 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XMOR3 IC1 d0p VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4.8 L=3 ad=1.392 as=1.392 pd=10.18 ps=10.18
 XMOC1 IC1 dcp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * two copies of each control diode
 XMOC2 IC1 dcp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -281,8 +281,8 @@ def bench_op():
         devices = read_show(os.path.join(folder, f"show_{index}"))
 
         # triode pair, both sides
-        triode = instance(devices, "m.xdut.xcore.xmip1")
-        other = instance(devices, "m.xdut.xcore.xmin1")
+        triode = instance(devices, "m.xsensep")
+        other = instance(devices, "m.xsensen")
         show(f"vov_{label}_mv", overdrive(triode) * 1000)
         show(f"vds_{label}_mv", abs(triode["vds"]) * 1000)
         overdrives += [overdrive(triode), overdrive(other)]
@@ -301,7 +301,7 @@ def bench_op():
 
         # fixed current into each fold drain
         for side in ("p", "n"):
-            show(f"i_m_{side}_{label}_ua", abs(instance(devices, f"m.xdut.xcore.xmm{side}")["id"]) * 1e6)
+            show(f"i_m_{side}_{label}_ua", abs(instance(devices, f"m.xsensem{side}")["id"]) * 1e6)
 
         # amplifier outputs against their range
         supply = settled_mean(level, level["v(vdd)"])

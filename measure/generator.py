@@ -4,8 +4,8 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 # floor terms of I_C2 and I_C1 in units of 16 I0
-FLOOR_C2 = 0.125
-FLOOR_C1 = 0.1
+FLOOR_C2 = 0.25
+FLOOR_C1 = 0.15
 
 
 def law(y):
