@@ -7,10 +7,11 @@ BENCH ?= ac
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM_DIR = build/signoff/albvga.sim.$(1)/spec/$(1)/$(CORNER)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv function bench test pytest signoff sweeps plots crossings results clean
+.PHONY: all venv layout layout-plot function bench test pytest signoff sweeps plots crossings results clean
 
-all: function
+all: layout function
 
 # Python packages of the measurements, in a venv of the project's own
 venv: $(VENV)/ready
@@ -20,37 +21,47 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# vga_core drawn from the kit's device generators
+layout: build/layout/vga_core.gds
+
+build/layout/vga_core.gds: layout/vga_core.tcl cells/vga_core.spice
+	$(MAGIC) layout/vga_core.tcl
+
+# picture of the drawn core, with the klayout module of the kit's Python
+layout-plot: layout
+	$(PYTHON_EXE) measure/layout_plot.py build/layout/vga_core.gds doc/plots/vga_core_layout.png
+
 # whole circuit from power-up at one corner
-function: venv
+function: venv layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	@cat $(call SIM_DIR,function)/post.log
 
 # any one bench at one corner
-bench: venv
+bench: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # measurement tests, then the whole sign-off
-test: pytest signoff
+test: layout pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -v tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
 # device figures the budgets rest on
-sweeps: venv
+sweeps: venv layout
 	$(PYTHON) -m measure.device_sweeps doc/device_sweeps.md
 
 # datasheet curves at the five corners
-plots: venv
+plots: venv layout
 	$(PYTHON) -m measure.plots doc/plots
 
 # each block's shortest bench at the crossings, outside CI
-crossings: venv
+crossings: venv layout
 	$(PYTHON) -m measure.crossings doc/crossings.md
 
 # README table from the last signoff run

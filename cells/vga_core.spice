@@ -44,8 +44,15 @@ XMT8 S V3 VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=2
 * dominant poles of the ea_source and ea_drain loops, 6 pF and 4.5 pF, since the
 * amplifiers' own 1 pF only serves the fast boosts; V3 is held to VDD, since the tail
 * gates follow the supply
-XCV3 V3 VDD sky130_fd_pr__cap_mim_m3_1 W=55 L=55
-XCVCR VC_R VSS sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5
+XCV3A V3 VDD sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
+* four units of 27.5 um, since the kit's MIM is at most 30 um a side
+XCV3B V3 VDD sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
+XCV3C V3 VDD sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
+XCV3D V3 VDD sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
+XCVCRA VC_R VSS sky130_fd_pr__cap_mim_m3_1 W=23.75 L=23.75
+XCVCRB VC_R VSS sky130_fd_pr__cap_mim_m3_1 W=23.75 L=23.75
+XCVCRC VC_R VSS sky130_fd_pr__cap_mim_m3_1 W=23.75 L=23.75
+XCVCRD VC_R VSS sky130_fd_pr__cap_mim_m3_1 W=23.75 L=23.75
 
 * fold devices
 * pfet lvt, body on source; W = 10 um keeps Vsg low so the boost output stays above 0.25 V
@@ -268,9 +275,47 @@ XMA1 XA VOUTP SA1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.
 XMA2 XB VBIAS SA2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB1 XA VOUTN SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 XB VBIAS SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRA SA1 SA2 VSS sky130_fd_pr__res_high_po W=0.35 L=500
-* about 450 kOhm: the pairs stay linear over +-0.3 V
-XRB SB1 SB2 VSS sky130_fd_pr__res_high_po W=0.35 L=500
+XRA1 SA1 RA1 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+* about 450 kOhm in twenty 25 um units in series: the pairs stay linear over +-0.3 V
+XRA2 RA2 RA1 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA4 RA4 RA3 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA5 RA4 RA5 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA6 RA6 RA5 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA7 RA6 RA7 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA8 RA8 RA7 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA9 RA8 RA9 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA10 RA10 RA9 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA11 RA10 RA11 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA12 RA12 RA11 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA13 RA12 RA13 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA14 RA14 RA13 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA15 RA14 RA15 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA16 RA16 RA15 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA17 RA16 RA17 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA18 RA18 RA17 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA19 RA18 RA19 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRA20 SA2 RA19 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB1 SB1 RB1 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB2 RB2 RB1 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB4 RB4 RB3 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB6 RB6 RB5 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB8 RB8 RB7 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB10 RB10 RB9 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB12 RB12 RB11 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB14 RB14 RB13 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB16 RB16 RB15 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB17 RB16 RB17 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB18 RB18 RB17 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB19 RB18 RB19 VSS sky130_fd_pr__res_high_po W=0.35 L=25
+XRB20 SB2 RB19 VSS sky130_fd_pr__res_high_po W=0.35 L=25
 XMTA1 SA1 IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTA2 SA2 IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTB1 SB1 IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -293,31 +338,11 @@ XMNC XC XC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2
 XMNO CMFB_OUT XC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode loop compensation
-XCC CMFB_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=55 L=55
-* about 6 pF to VSS, the loop's dominant pole; the output node is the second, near 1.5 MHz
-* at maximum gain
+XCCA CMFB_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
+* about 6 pF to VSS in four units, the loop's dominant pole; the output node is the second,
+* near 1.5 MHz at maximum gain
+XCCB CMFB_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
+XCCC CMFB_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
+XCCD CMFB_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
 
-* wire loads
-cw_s S VSS 5f
-cw_s_r S_R VSS 2f
-cw_d_r D_R VSS 2f
-cw_dp DP VSS 5f
-cw_dn DN VSS 5f
-cw_fp FP VSS 5f
-cw_fn FN VSS 5f
-cw_rrem RREM VSS 5f
-cw_ibn_core IBN_CORE VSS 5f
-cw_ibp_core IBP_CORE VSS 5f
-cw_pmr PMR VSS 5f
-cw_ic1 IC1 VSS 10f
-cw_xa XA VSS 2f
-cw_xb XB VSS 2f
-cw_xc XC VSS 2f
-cw_sa1 SA1 VSS 2f
-cw_sa2 SA2 VSS 2f
-cw_sb1 SB1 VSS 2f
-cw_sb2 SB2 VSS 2f
-cw_cmfb_out CMFB_OUT VSS 5f
-cw_voutp VOUTP VSS 5f
-cw_voutn VOUTN VSS 5f
 .ends vga_core
