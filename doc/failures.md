@@ -89,3 +89,22 @@ block or whole-circuit benches named, schematic, at the corner given.
 | The triode overdrive ran from 327 mV (ss_cold) to 358 mV (ff_hot), then from 332 to 358 mV the other way (op). | The supply's share of the overdrive reference was 51 percent, then 30 percent. | 40 percent: 342.7 to 348.2 mV over the five corners. |
 | The overdrive sigma was 19.8 mV over 30 samples at tt (op). | Leg current mismatch at 0.15 V of overdrive, and a small overdrive pair. | Four times the area for the pair, the legs and the tracker copy: 14 mV. |
 | An overdrive pair of W = 12, L = 8 um moved Vov 12 mV more cold than hot (op). | Beta at L = 8 um against L = 2 um changes with temperature. | W = 6, L = 4 um. |
+
+## Third edition: the triode Vds at minimum gain
+
+The op bench's op_vds_min row asks for at least 20 mV of triode Vds at VCTRL minimum at every
+corner. Three attempts were made, each measured with the op and ac benches at the five corners on
+the schematic.
+
+| attempt | what was changed | Vds at minimum gain | what it cost |
+|---|---|---|---|
+| 1 | R1 sunk by the generator's own I_C2 output, y raised for the hot corners, amplifier offsets near zero | 7.5 (ff_cold) to 14.8 mV (ss_hot); 10.7 mV at tt | nothing; span 40.9 to 52.5 dB |
+| 2 | floor terms of I_C2 and I_C1 both raised to 0.25 | 13.5 (ff_cold) to 22.7 mV (ss_hot); 17.6 mV at tt | best-line error 1.82 dB at ss_cold and 1.61 dB at ff_cold, over the 1.5 dB limit; maximum gain 18.6 dB at ff_hot |
+| 3 | floor terms 0.25 for I_C2 and 0.15 for I_C1 (kept) | 13.5 (ff_cold) to 22.7 mV (ss_hot); 17.6 mV at tt | span 36.2 to 45.5 dB, best-line error 0.52 to 1.39 dB, maximum gain at least 20.9 dB |
+
+The cause is the same in all three. Vds at maximum gain cannot rise much above 190 mV at tt and
+220 mV at ss_cold without leaving the triode region (the triode margin row holds 50 mV), and y
+still grows with sqrt(beta) when cold, so I_C2 spans 9 to 14 times over the control range at the
+cold corners. A larger floor term on the I_C2 side alone bends the law in dB. Holding y over
+temperature needs a generator whose unit currents scale as V/R, which is not built. The row stays
+in signoff/pending with the figures of attempt 3.
