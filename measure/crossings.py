@@ -1,6 +1,7 @@
 """Each block's shortest bench at the specification's crossings"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from measure.runs import run_bench
 
@@ -43,14 +44,26 @@ def main(arguments):
     lines += [f"| {corner} | {conditions} |" for corner, conditions in CROSSINGS]
     lines += ["", "| corner | block | bench | rows |", "|---|---|---|---|"]
 
+    # one worker a bench, each running its crossings in turn in its own run folder
+    def crossings_of(block, bench):
+        results = {}
+        for corner, _ in CROSSINGS:
+            print(f"crossings: {bench} at {corner}", flush=True)
+            try:
+                results[corner] = run_bench(bench, corner, CONFIG, NAME)[2]
+            except RuntimeError as error:
+                print(error, file=sys.stderr)
+                results[corner] = None
+        return results
+
+    with ThreadPoolExecutor(max_workers=len(BLOCKS)) as pool:
+        runs = dict(zip(BLOCKS, pool.map(lambda item: crossings_of(*item), BLOCKS)))
+
     missed = 0
     for corner, _ in CROSSINGS:
         for block, bench in BLOCKS:
-            print(f"crossings: {bench} at {corner}", flush=True)
-            try:
-                _, _, rows = run_bench(bench, corner, CONFIG, NAME)
-            except RuntimeError as error:
-                print(error, file=sys.stderr)
+            rows = runs[(block, bench)][corner]
+            if rows is None:
                 lines.append(f"| {corner} | {block} | {bench} | the bench failed to run |")
                 missed += 1
                 continue

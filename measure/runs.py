@@ -22,9 +22,9 @@ def run_bench(bench, corner, config="signoff/albvga.toml", name="albvga"):
 
     figures = {}
     for item in match.group(1).split(", "):
-        name, _, value = item.partition("=")
+        figure, _, value = item.partition("=")
         try:
-            figures[name] = float(value)
+            figures[figure] = float(value)
         except ValueError:
             continue
     folder = os.path.join("build", "signoff", f"{name}.sim.{bench}", "spec", bench, corner)
