@@ -8,36 +8,45 @@ receivers", Section 2).
 
 The gain is a transconductance times an output resistance. A PMOS input pair in triode has
 gm = beta * Vds, and a replica holds its Vds at I_C2 * R1, so gm follows I_C2. The output stage
-is a saturated current source whose resistance follows 1 / I_C1. The V-to-I generator makes
-I_C2 / I_C1 = (0.125 + (1 + y)^2) / (0.1 + (1 - y)^2) with y = a * (VCTRL - VBIAS), which is
-straight in dB within a fraction of a dB over y = +-0.7.
+is a set of short nfet sinks whose resistance follows 1 / I_C1. The V-to-I generator makes
+I_C2 / I_C1 = (0.25 + (1 + y)^2) / (0.15 + (1 - y)^2) with y = a * (VCTRL - VBIAS), which is
+straight in dB within about half a dB over y = +-0.7. The floor terms are larger than the
+reference design's 0.125 so that the triode Vds stays above 13 mV at minimum gain.
 
 ```
- VCTRL, VBIAS ──> vga_vtoi ──IC2──> vga_bias ──S_REF, V_T──> 4 x vga_ea ──V3, VC_R, VCP, VCN──┐
-                     │                 │ IREF tree, VCMIN                                     v
-                     └──IC1──────────────────────────────────────────────────────────> vga_core ──> VOUTP, VOUTN
- VINP, VINN (1 kOhm per side) ─────────────────────────────────────────────────────────────┘
+ VCTRL, VBIAS ──> vga_vtoi ──I_C2──> vga_bias (R1, V_T, S_REF, overdrive servo)
+                     │                  │ S_REF, V_T
+                     │                  v
+                     │        2 x vga_ea (replica loops: V3, VC_R)
+                     │        2 x vga_boost (drain boosts: VCP, VCN)
+                     │                  │
+                     └──I_C1──────────> vga_core (drawn) ──> VOUTP, VOUTN
+ VINP, VINN (1 kOhm per side) ────────> vga_core
 ```
 
 | block | file | contents |
 |---|---|---|
-| vga_bias | cells/vga_bias.spice | IREF mirror tree, input common-mode sense (VCMIN), S_REF tracker, R1 and V_T |
+| vga_bias | cells/vga_bias.spice | IREF mirror tree, input common-mode sense (VCMIN), S_REF tracker held at a fixed overdrive by a servo, R1 and V_T |
 | vga_vtoi | cells/vga_vtoi.spice | control dividers, NMOS and PMOS square-law pairs with OTA source servos, I_C1 and I_C2 outputs |
-| vga_ea | cells/vga_ea.spice | current-mirror OTA, four instances: the replica's source and drain loops, and the two drain boosts |
-| vga_core | cells/vga_core.spice | triode input pair and tail, regulated-cascode fold, DC removal, output stage, CMFB DDA, replica branch |
+| vga_ea | cells/vga_ea.spice | precise folded-cascode error amplifier, two instances: the replica's source and drain loops |
+| vga_boost | cells/vga_boost.spice | fast folded-cascode drain boost without an output mirror, two instances |
+| vga_core | cells/vga_core.spice | triode input pair and tail, regulated-cascode fold, DC removal, output stage, common-mode amplifier, replica branch |
 | albvga | cells/albvga.spice | top level, instances only |
 
-The IP has no logic.
+vga_core is drawn by layout/vga_core.tcl and simulated from its extraction in every row of
+signoff/albvga.toml. The other blocks are simulated as schematics, with estimated wire
+capacitors (cw_*) and junction areas. The IP has no logic.
 
 ## Results
 
-Every figure below is from the whole circuit on the schematic (the core is not drawn yet), with
-estimated wire capacitors and junction areas, at the five corners of the specification: tt
+Every figure below is from one `signoff run` of signoff/albvga.toml: the whole circuit with
+vga_core simulated from the extraction of its drawn layout and the other blocks as schematics
+with estimated wire capacitors and junction areas, at the five corners of the specification: tt
 (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and
-ff_cold and ff_hot (1.98 V, -40 and 85 C, low). Worst is over the corners, or over the 30
-mismatch samples at tt for the mismatch rows. Rows not met stand in signoff/pending with their
-reason. Stretch rows gate nothing, and the rows that start op_, vtoi_ and devices_ are the
-project's own records with no limit.
+ff_cold and ff_hot (1.98 V, -40 and 85 C, low). The netlist column says what signoff simulated
+for the row. Worst is over the corners, or over the 30 mismatch samples at tt for the rows with
+samples. Rows not met stand in signoff/pending with their reason. Stretch rows gate nothing, and
+rows with no limit are the project's own records.
 
 <!-- results: written by `make results` from the last `signoff run`; do not edit by hand -->
 
@@ -98,26 +107,61 @@ benches, schematic, at the five corners.
 
 ## Getting started
 
-You need the SKY130 PDK under $PDK_ROOT (sky130A), ngspice 45, Python 3 with numpy, scipy,
-pytest and matplotlib, GNU make, and the sign-off tool `signoff`, which this project needs and
-does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A last line of
-SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
+You need the SKY130 PDK under $PDK_ROOT (sky130A), ngspice 45, Magic, netgen, Python 3 with
+venv, GNU make, and the sign-off tool `signoff`, which this project needs and does not contain.
+Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
+everything that failed is on the pending list (signoff/pending). The Python packages of the
+measurements (requirements.txt) are installed by make into build/venv on first use.
 
 From a fresh clone:
 
 ```
-make        # the whole circuit from power-up at tt, printing the gain at each VCTRL step
-make test   # the measurement tests (pytest), then `signoff run` on each configuration
+make        # draw vga_core, then run the whole circuit from power-up at tt
+make test   # draw vga_core, run the measurement tests (pytest), then `signoff run` on each configuration
 ```
 
 Other targets:
 
 | target | what it does |
 |---|---|
+| `make layout` | build/layout/vga_core.gds and .mag from layout/vga_core.tcl |
+| `make layout-plot` | doc/plots/vga_core_layout.png from the built GDS ($PYTHON_EXE with its klayout module) |
 | `make bench BENCH=ac CORNER=ss_cold` | one bench at one corner, with every figure it prints |
 | `make results` | the results table above, from the last `signoff run` |
 | `make plots` | doc/plots/gain_law.png and response.png, from fresh runs at the five corners |
 | `make sweeps` | doc/device_sweeps.md, the device figures that the budgets rest on |
+| `make crossings` | doc/crossings.md, each block's shortest bench at the crossings of supply, temperature and passives (not run by CI) |
+
+## Layout
+
+vga_core is one Magic Tcl script, layout/vga_core.tcl. It reads the devices of
+cells/vga_core.spice, places the kit's device generators (sky130::*_draw through
+magic::gencell, each device in its own guard ring) in rows, and wires them with its own straps:
+source, drain and gate risers on metal3 down or up to metal2 tracks in the channel beside each
+row, and one metal3 trunk a net at the left, where the ports are labelled. Parallel units can be
+drawn as the fingers of one device (A+B+C+D in the script). The MIM capacitors sit in rows under
+the devices, their top plates on a metal5 bus and their bottom plates on metal4. VOUTP is drawn
+first and VOUTN last in every channel so that the two outputs never run side by side.
+
+The matched groups are placed in common centroid, with a dummy at each end of every row:
+
+| group | devices | pattern |
+|---|---|---|
+| input pair and replica | XMIP, XMIN, XMIR | two rows, ABBA R ABBA and BAAB R BAAB |
+| tails | XMT, XMTR | AAAA R AAAA |
+| fold devices | XMFP, XMFN, XMFR | ABBA ABBA R ABBA ABBA |
+| removal sinks | XMRP, XMRN, XMRR | two rows, as the input pair |
+| signal mirror and MO2 | XMDP, XMDN, XMO2P, XMO2N | mirrored about the row's centre |
+| output sources | XMPOP, XMPON, XMCD | two rows, A B C B A and B A C A B, four units a device |
+| output sinks (MO1) | XMO1P, XMO1N | ABBA along one row, four units a device |
+| common-mode pairs | XMA, XMB | cross-coupled over two rows |
+
+The script fails, and writes no GDS, when a schematic device is not drawn or when the centroids
+of any group's classes differ by more than a 5 nm grid step. signoff/vga_core.toml (kind analog)
+holds DRC (KLayout and Magic), LVS (netgen) and the extraction on the built GDS, and its own
+rows: the area and the maximum gain of the whole circuit around the extracted core.
+
+![vga_core layout](doc/plots/vga_core_layout.png)
 
 ## Verification
 
@@ -130,20 +174,29 @@ deck, and tested by known-answer cases under tests/.
 |---|---|---|
 | ac | .ac at 100 kHz, 15 VCTRL points | span_db, gain_max_db, gain_min_db, lin_err_db |
 | bw | .ac at maximum gain | bw_mhz |
-| noise | .noise at maximum gain, source resistors silent | vn_in_nv at 200 kHz |
+| noise | .noise at maximum gain, source resistors silent, and the five largest device contributions in its log | vn_in_nv at 200 kHz |
 | thd | .tran at 100 kHz, FFT of 5 whole periods after 5 of settling | thd_max_gain_db (400 mVpp out), thd_min_gain_db (400 mVpp in) |
-| cm | .tran at 9 VCTRL points | cm_err_mv |
+| cm | .tran at 9 VCTRL points, and with 400 mVpp out at maximum gain | cm_err_mv, the worse of the two |
 | power | .tran at 9 VCTRL points, mean supply current | power_mw |
-| stability | .ac loop gain by Tian's method, VCTRL min, mid and max, on a copy of the top level with a series probe at each loop's break point (SVN and SVP in vga_vtoi, CMFB in vga_core, and the four amplifier outputs) | pm_*_deg |
+| stability | .ac loop gain by Tian's method, VCTRL min, mid and max, on a copy of the top level with a series probe at each loop's break point | pm_*_deg, cm_loop_gain_db |
+| boost_tail | the same for the tail loop inside each vga_boost | pm_boost_tail_deg |
 | function | .tran from a supply ramp in two orders, 100 kHz tone, VCTRL stepped min, mid, max | span_db of the worse order |
-| offset | .tran and .ac of one mismatch sample (30 samples, fixed seeds) | cm_err_mv, vos_out_mv, gain at min, mid, max |
-| op | .tran at VCTRL min, mid and max, device table | triode Vov and Vds, T_F, I_M, amplifier outputs against their range, vtoi saturation margins, DDA input |
-| vtoi | .tran at 15 VCTRL points | I_C2 / I_C1 span and best-line error |
+| offset | .tran and .ac of one mismatch sample (30 samples, fixed seeds) | cm_err_mv, vos_out_mv, span_db, gain at min, mid, max |
+| amplifiers | .tran at VCTRL min, mid and max | each amplifier's held node against its reference |
+| op | .tran at VCTRL min, mid and max, device table of sense copies held at the core devices' terminal voltages | triode Vov, Vds and margin, the floor of Vds = I_C2 R1 + c, T_F, I_M, amplifier outputs, vtoi margins |
+| vtoi | .tran at 15 VCTRL points | I_C2 / I_C1 span, best-line error and the fitted y |
+| startup | .tran from a forced zero-current state | the tracker's current against its settled value |
 | devices | .dc device sweeps | Early voltage of the output devices, lvt threshold |
+| core_gain | .ac at maximum gain (signoff/vga_core.toml) | core_gain_max_db |
 
-Every figure in this file names the run that made it: schematic or extracted, and the corner.
-The core is not drawn yet, so every figure today is from the schematic, with estimated wire
-capacitors (cw_*) and junction areas on every device.
+The op bench reads the triode pair and I_M through sense copies, devices of the bench held by
+voltage sources at the terminal voltages of the core's own devices, because the extraction of
+the drawn core renumbers its devices.
+
+Two planted faults are [[fault]] entries: tests/faults/boost_inputs_swapped.patch (boost_p's
+inputs swapped on the top-level instance line, caught by the op_vov_high row) and
+tests/faults/input_pair_abab.patch (one row of the input pair placed ABAB, refused by the
+layout script's centroid check).
 
 CI runs .ci/run, which installs the packages it needs, prints signoff/pending and calls
 `make test`.
@@ -160,3 +213,4 @@ yet, each with its reason. CI prints it with every run.
 | doc/design_review.rst | the faults found in the plan, with the run that shows each and its figure |
 | doc/failures.md | design failures met on the way, with cause and fix |
 | doc/device_sweeps.md | device figures the budgets rest on (generated by `make sweeps`) |
+| doc/crossings.md | each block's shortest bench at the crossings (generated by `make crossings`) |
