@@ -41,9 +41,8 @@ XMT7 S V3 VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=2
 XMT8 S V3 VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * replica loop compensation
-* dominant poles of the ea_source and ea_drain loops, 6 pF and 4.5 pF, since the
-* amplifiers' own 1 pF only serves the fast boosts; V3 is held to VDD, since the tail
-* gates follow the supply
+* 6 pF on V3 and 4.5 pF on VC_R, with the amplifiers' own 7.2 pF, set the replica loops'
+* dominant poles; V3 is held to VDD, since the tail gates follow the supply
 XCV3A V3 VDD sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
 * four units of 27.5 um, since the kit's MIM is at most 30 um a side
 XCV3B V3 VDD sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5
