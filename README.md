@@ -91,7 +91,7 @@ rows with no limit are the project's own records.
 ![Frequency response at maximum gain at the five corners](doc/plots/response.png)
 
 Both plots are written by `make plots` (measure/plots.py) from fresh runs of the ac and bw
-benches, schematic, at the five corners.
+benches, with the extracted core, at the five corners.
 
 ## Ports
 
