@@ -39,6 +39,14 @@ def met(row, value):
     return value <= row["max"]
 
 
+def netlist_text(limits, netlist):
+    """signoff calls a run 'schematic' while any block is one; name the drawn blocks it extracted."""
+    drawn = limits.get("drawn", [])
+    if netlist == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted"
+    return netlist
+
+
 def table(limits, values):
     lines = [START, "",
              "| row | limit | unit | tt | worst | where | netlist | status |",
@@ -53,7 +61,7 @@ def table(limits, values):
         if row.get("statistic") or row.get("samples"):
             typical = ""
         typical_text = f"{float(typical):.4g}" if typical else ""
-        netlist = records[0]["netlist"]
+        netlist = netlist_text(limits, records[0]["netlist"])
         if "min" not in row and "max" not in row:
             numbers = [float(record["value"]) for record in records]
             span = f"{min(numbers):.4g} to {max(numbers):.4g}" if len(numbers) > 1 else f"{numbers[0]:.4g}"
@@ -80,7 +88,8 @@ def read_rows(config_path):
     if included:
         with open(included, "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
-    return {"spec": rows + config.get("spec", [])}
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return {"spec": rows + config.get("spec", []), "drawn": drawn}
 
 
 def main(arguments):

@@ -45,3 +45,17 @@ def test_readme_without_markers_fails(tmp_path, capsys):
     readme.write_text("no table here\n")
     assert main([str(config), str(values), str(readme)]) == 1
     assert "markers" in capsys.readouterr().err
+
+
+def test_a_drawn_block_is_named_extracted():
+    rows = {"spec": [{"name": "r", "min": 30, "unit": "dB"}], "drawn": ["vga_core"]}
+    text = table(rows, {"r": records(("tt", 32.8))})
+    assert "| r | at least 30 | dB | 32.8 | 32.8 | tt | vga_core extracted | met |" in text
+
+
+def test_drawn_blocks_are_read_from_the_configuration(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "vga_core"\nlayout = "x.gds"\n[[cell]]\nname = "other"\n'
+                      '[[spec]]\nname = "r"\nfigure = "a.b"\nmin = 1\n')
+    from measure.results import read_rows
+    assert read_rows(str(config))["drawn"] == ["vga_core"]

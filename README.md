@@ -43,8 +43,9 @@ Every figure below is from one `signoff run` of signoff/albvga.toml: the whole c
 vga_core simulated from the extraction of its drawn layout and the other blocks as schematics
 with estimated wire capacitors and junction areas, at the five corners of the specification: tt
 (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and
-ff_cold and ff_hot (1.98 V, -40 and 85 C, low). The netlist column says what signoff simulated
-for the row. Worst is over the corners, or over the 30 mismatch samples at tt for the rows with
+ff_cold and ff_hot (1.98 V, -40 and 85 C, low). signoff records such a run as "schematic"
+because four of its five blocks are schematics, and notes that only those four had no layout
+extracted; the netlist column names the block that was simulated from its extraction. Worst is over the corners, or over the 30 mismatch samples at tt for the rows with
 samples. Rows not met stand in signoff/pending with their reason. Stretch rows gate nothing, and
 rows with no limit are the project's own records.
 
@@ -52,38 +53,56 @@ rows with no limit are the project's own records.
 
 | row | limit | unit | tt | worst | where | netlist | status |
 |---|---|---|---|---|---|---|---|
-| gain_span | at least 30 | dB | 32.84 | 27.75 | ff_hot | schematic | missed |
-| gain_max | at least 18 | dB | 26.93 | 23.26 | ff_hot | schematic | met |
-| gain_linearity | at most 1.5 | dB | 0.3735 | 0.897 | ss_cold | schematic | met |
-| bandwidth | at least 1 | MHz | 2.331 | 1.872 | ss_cold | schematic | met |
-| noise | at most 100 | nV/rtHz | 84.23 | 148.5 | ff_hot | schematic | missed |
-| thd_max_gain | at most -40 | dB | -76.41 | -57.36 | ss_hot | schematic | met |
-| thd_min_gain | at most -40 | dB | -43.68 | -40.05 | ss_cold | schematic | met |
-| output_cm | at most 50 | mV | 20.43 | 65.95 | ss_cold | schematic | missed |
-| power | at most 1 | mW | 0.7557 | 0.7557 | tt | schematic | met |
-| noise_stretch | at most 50 | nV/rtHz | 84.23 | 148.5 | ff_hot | schematic | missed (stretch) |
-| gain_span_stretch | at least 40 | dB | 32.84 | 27.75 | ff_hot | schematic | missed (stretch) |
-| function_tt | at least 30 | dB | 32.84 | 32.84 | tt | schematic | met |
-| function | at least 30 | dB | 32.84 | 27.74 | ff_hot | schematic | missed |
-| pm_vtoi_n | at least 45 | deg | 79.18 | 68.22 | ff_cold | schematic | met |
-| pm_vtoi_p | at least 45 | deg | 91.21 | 86.6 | ff_cold | schematic | met |
-| pm_ea_source | at least 45 | deg | 72.95 | 58.97 | ff_cold | schematic | met |
-| pm_ea_drain | at least 45 | deg | 83.68 | 69.79 | ff_cold | schematic | met |
-| pm_boost | at least 45 | deg | 65.08 | 60.9 | ff_cold | schematic | met |
-| pm_cmfb | at least 45 | deg | 65.25 | 55.04 | ff_cold | schematic | met |
-| output_cm_mismatch | at most 50 | mV |  | 115.4 | tt sample 15 | schematic | missed |
-| offset_sigma | none | mV |  | 128.1 | tt, sigma of 30 samples | schematic | recorded |
+| gain_span | at least 30 | dB | 39.87 | 36.18 | ff_hot | vga_core extracted | met |
+| gain_max | at least 18 | dB | 27.64 | 20.84 | ff_hot | vga_core extracted | met |
+| gain_linearity | at most 1.5 | dB | 0.7106 | 1.386 | ff_cold | vga_core extracted | met |
+| bandwidth | at least 1 | MHz | 1.625 | 1.237 | ss_cold | vga_core extracted | met |
+| noise | at most 100 | nV/rtHz | 46.01 | 79.43 | ff_hot | vga_core extracted | met |
+| thd_max_gain | at most -40 | dB | -71.89 | -62.95 | ff_hot | vga_core extracted | met |
+| thd_min_gain | at most -40 | dB | -43.26 | -42.52 | ff_cold | vga_core extracted | met |
+| output_cm | at most 50 | mV | 2.006 | 2.583 | ff_hot | vga_core extracted | met |
+| power | at most 1 | mW | 0.6212 | 0.6212 | tt | vga_core extracted | met |
+| noise_stretch | at most 50 | nV/rtHz | 46.01 | 79.43 | ff_hot | vga_core extracted | missed (stretch) |
+| gain_span_stretch | at least 40 | dB | 39.87 | 36.18 | ff_hot | vga_core extracted | missed (stretch) |
+| function_tt | at least 30 | dB | 39.87 | 39.87 | tt | vga_core extracted | met |
+| function | at least 30 | dB | 39.87 | 36.18 | ff_hot | vga_core extracted | met |
+| pm_vtoi_n | at least 45 | deg | 75.51 | 62.39 | ff_cold | vga_core extracted | met |
+| pm_vtoi_p | at least 45 | deg | 89.77 | 71.47 | ff_cold | vga_core extracted | met |
+| pm_ea_source | at least 45 | deg | 73.35 | 60.61 | ff_hot | vga_core extracted | met |
+| pm_ea_drain | at least 45 | deg | 91.37 | 86.99 | ss_cold | vga_core extracted | met |
+| pm_boost | at least 45 | deg | 63.2 | 61.23 | ff_cold | vga_core extracted | met |
+| pm_cmfb | at least 45 | deg | 60.65 | 55.84 | ff_cold | vga_core extracted | met |
+| output_cm_mismatch | at most 50 | mV |  | 20.73 | tt sample 14 | vga_core extracted | met |
+| offset_sigma | none | mV |  | 47.38 | tt, sigma of 30 samples | vga_core extracted | recorded |
 | model_agreement | at most 1 | dB | | | | | not measured |
-| op_vov | none | mV | 330.5 | 234 to 409.6 | every corner | schematic | recorded |
-| op_t_f | none |  | 0.9672 | 0.9501 to 0.9717 | every corner | schematic | recorded |
-| op_i_m | none | uA | 9.856 | 9.408 to 10 | every corner | schematic | recorded |
-| op_amplifier_floor | none | mV | 206.4 | 131.8 to 236.4 | every corner | schematic | recorded |
-| op_vtoi_margin | none | mV | 229.4 | 79.58 to 330.4 | every corner | schematic | recorded |
-| vtoi_span | none | dB | 43.18 | 38.17 to 50.62 | every corner | schematic | recorded |
-| vtoi_linearity | none | dB | 0.4455 | 0.3916 to 0.7284 | every corner | schematic | recorded |
+| op_vov | at least 300 | mV | 343 | 338.9 | ff_hot | vga_core extracted | met |
+| op_t_f | none |  | 0.9954 | 0.9944 to 0.9961 | every corner | vga_core extracted | recorded |
+| op_i_m | none | uA | 9.814 | 9.257 to 9.985 | every corner | vga_core extracted | recorded |
+| op_amplifier_floor | none | mV | 170.7 | 76.08 to 170.7 | every corner | vga_core extracted | recorded |
+| op_vtoi_margin | none | mV | 257.2 | 113.5 to 321.2 | every corner | vga_core extracted | recorded |
+| vtoi_span | none | dB | 42.05 | 38.09 to 48.09 | every corner | vga_core extracted | recorded |
+| vtoi_linearity | none | dB | 0.6855 | 0.3052 to 1.666 | every corner | vga_core extracted | recorded |
 | devices_vth | none | V | 0.4701 | 0.2664 to 0.6913 | every corner | configured | recorded |
-| offset_gain_min | none | dB |  | 10.72 | tt, sigma of 30 samples | schematic | recorded |
-| offset_gain_max | none | dB |  | 1.249 | tt, sigma of 30 samples | schematic | recorded |
+| offset_gain_min | none | dB |  | 1.287 | tt, sigma of 30 samples | vga_core extracted | recorded |
+| offset_gain_max | none | dB |  | 1.597 | tt, sigma of 30 samples | vga_core extracted | recorded |
+| amp_offset_ea_source | at most 0.7 | mV |  | 0.382 | tt, sigma of 30 samples | vga_core extracted | met |
+| amp_offset_ea_drain | at most 0.7 | mV |  | 0.4387 | tt, sigma of 30 samples | vga_core extracted | met |
+| amp_offset_boost_p | at most 1 | mV |  | 0.3908 | tt, sigma of 30 samples | vga_core extracted | met |
+| amp_offset_boost_n | at most 1 | mV |  | 0.4557 | tt, sigma of 30 samples | vga_core extracted | met |
+| amp_offset_systematic | none | mV | 0.06396 | 0.05312 to 0.09487 | every corner | vga_core extracted | recorded |
+| pm_boost_tail | at least 45 | deg | 75.76 | 69.8 | ff_hot | vga_core extracted | met |
+| cm_loop_gain | at least 40 | dB | 69.2 | 63.42 | ff_hot | vga_core extracted | met |
+| offset_span | at least 30 | dB |  | 38.25 | tt sample 11 | vga_core extracted | met |
+| offset_vos | at most 60 | mV |  | 47.38 | tt, sigma of 30 samples | vga_core extracted | met |
+| op_vov_high | at most 360 | mV | 343.2 | 350.4 | ss_cold | vga_core extracted | met |
+| op_vds_min | at least 20 | mV | 17.61 | 13.5 | ff_cold | vga_core extracted | missed |
+| op_triode_margin | at least 50 | mV | 103.9 | 56.98 | ss_cold | vga_core extracted | met |
+| op_vds_floor | at most 2 | mV | 0.002197 | 0.09735 | ss_cold | vga_core extracted | met |
+| vtoi_y | none |  | 0.7317 | 0.657 to 0.8664 | every corner | vga_core extracted | recorded |
+| startup_zero | at most 0.01 | uA | 7.627e-09 | 3.22e-06 | ff_hot | vga_core extracted | met |
+| startup | at least 0.99 |  | 1 | 1 | ss_cold | vga_core extracted | met |
+| pm_bias_servo | at least 45 | deg | 79.03 | 78.3 | ff_cold | vga_core extracted | met |
+| pm_bias_follower | at least 45 | deg | 62.92 | 58.98 | ff_cold | vga_core extracted | met |
 
 <!-- end of results -->
 
