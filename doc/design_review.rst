@@ -4,11 +4,13 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who had only the specification
 and the plan. Each finding below is a failing case that they worked through by hand, the fix that
 albvga builds, and the run that shows the fix today. A second set of cases, read from the plan
-and the specification later, follows the first.
+and the specification later, follows the first, and a third round, held on the third edition of
+the plan after the first whole circuit had been measured, closes the document.
 
-Every figure is from the whole circuit on the schematic, from one ``signoff run`` of
-signoff/albvga.toml at the five corners (and 30 mismatch samples at tt), unless a row names
-another run. Open findings also stand in signoff/pending.
+Every figure is from one ``signoff run`` of signoff/albvga.toml on the third-edition circuit:
+vga_core from the extraction of its drawn layout, the other blocks as schematics, at the five
+corners (and 30 mismatch samples at tt), unless a row names another run. Crossing figures are
+from ``make crossings`` (doc/crossings.md). Open findings also stand in signoff/pending.
 
 Findings on the plan
 --------------------
@@ -27,76 +29,77 @@ Findings on the plan
      - A plain common-gate fold passes only 0.29 of the triode current at minimum gain, and its
        spread puts the gain 2.1 dB off its line.
      - high
-     - Regulated-cascode fold: each drain held at V_T by a vga_ea boost.
+     - Regulated-cascode fold: each drain held at V_T by a vga_boost amplifier.
      - op bench, t_f at VCTRL minimum (row op_t_f); ac bench, lin_err_db
-     - T_F 0.950 to 0.972 at minimum gain over the corners, 0.997 at maximum gain (tt); best-line
-       error 0.37 dB at tt, 0.90 dB worst (ss_cold). Met.
+     - T_F 0.994 to 0.996 at minimum gain over the corners; best-line error 0.71 dB at tt,
+       1.39 dB worst (ff_cold). Met.
    * - 1b
      - With S fixed by VBIAS the triode overdrive runs from 0.35 V (ss_cold) to 0.77 V (ff_hot).
      - medium
-     - S_REF tracker in vga_bias (pfet_01v8_lvt, gate on VCMIN).
-     - op bench, vov_max_mv (row op_vov), target 300 to 360 mV
-     - 234 mV (ss_cold) to 410 mV (ff_hot), 331 mV at tt. The spread is half that of the first
-       edition but outside the target. Open (review_overdrive).
+     - S_REF tracker in vga_bias, its overdrive held by a servo on a square-law pair.
+     - op bench, vov_low_mv and vov_high_mv (rows op_vov, op_vov_high), 300 to 360 mV
+     - 338.9 mV (ff_hot) to 350.4 mV (ss_cold). Met at the five corners; at the crossings it
+       runs from 272 to 421 mV, open (crossings_overdrive).
    * - 2
      - Square law overstates the generator's span; EKV gives 30 to 31 dB at 85 C for y = 0.62.
      - high
-     - y near 0.70 at tt, OTA source servos, I_C1 = 16 I0 (0.1 + (1 - y)^2).
-     - vtoi bench, ratio_span_db (row vtoi_span)
-     - I_C2 / I_C1 spans 43.2 dB at tt, 38.2 dB at ss_hot, 50.1 dB at ff_cold, within 0.73 dB
-       of a line everywhere. Met for the generator; the gain itself spans 27.7 dB at ff_hot,
-       open under gain_span.
+     - y near 0.73 at tt, OTA source servos, floor terms 0.25 and 0.15.
+     - vtoi bench, ratio_span_db (row vtoi_span); ac bench, span_db
+     - I_C2 / I_C1 spans 38.1 dB (ff_hot) to 48.1 dB (ss_cold); the gain spans 36.2 dB (ff_hot)
+       to 45.4 dB (ss_cold). Met.
    * - 2b
      - A flipped-voltage-follower servo forces its reference device into triode.
      - high
      - OTA servos, reference drains at least 0.15 V above the source node, lvt diodes.
      - op bench, vtoi_margin_mv (row op_vtoi_margin)
-     - Smallest Vds - Vdsat of any generator device: 80 mV (ss_hot), 117 mV (ss_cold), 330 mV
-       (ff_cold). Met.
+     - Smallest Vds - Vdsat of any generator device: 113.5 mV (ff_hot) to 321 mV (ff_cold).
+       Met.
    * - 3
      - Noise was budgeted at tt only: 95 to 126 nV/rtHz hot.
      - high
-     - Larger triode gm, larger-area removal sinks, signal diodes and MO2, a faster boost cell.
-     - noise bench at every corner
-     - 84.2 nV/rtHz at tt, 112.5 at ss_hot, 148.5 at ff_hot. Open under noise: the two boosts'
-       input noise reaches the input times (Vov - Vds) / Vds.
+     - Held triode overdrive, boosts without an output mirror, A13 = 0.5, long output devices.
+     - noise bench at every corner, with its five largest contributors in the log
+     - 46.0 nV/rtHz at tt, 79.4 worst (ff_hot), 23.7 best (ss_cold). Met.
    * - 4
      - A CMFB that swings MO1 tenfold leaves 40 to 58 mV of common-mode error.
      - medium
-     - MO1a fed forward from I_C1, MO1b on the degenerated DDA, DDA tails 1 uA fixed plus I_C1 / 2.
-     - cm bench; op bench, dda_input_*_mv
-     - 20.4 mV at tt; 54.5 to 66.0 mV at the other four corners. Open under output_cm.
+     - Third edition: the common-mode amplifier drives all of MO1 (case 12).
+     - cm bench, the worse of DC and a 400 mVpp tone (row output_cm)
+     - 1.6 mV (ss_cold) to 2.6 mV (ff_hot). Met.
    * - 5
      - Removal and MPO mismatch give an output offset sigma of 125 to 150 mV.
      - medium
-     - Removal copied from the replica's own fold current, removal sinks of 48 um2, MO2 at 16 um2.
-     - offset bench, vos_out_mv (row offset_sigma)
-     - 128 mV sigma over 30 samples at tt, against the plan's 60 mV. Open (review_offset).
+     - Removal sinks of 96 um2, ro set by nfet MO1, long output copies, amplifier offsets under
+       0.5 mV.
+     - offset bench, vos_out_mv (row offset_vos)
+     - 47.4 mV sigma over 30 samples at tt, against the plan's 60 mV. Met.
    * - 6
      - Bandwidth falls to 0.91 to 0.99 MHz at ss_cold.
      - high
-     - I_PO = 7.5 I_C1 with lvt sources at L = 0.75 um, a fast boost, gds / Id measured first.
-     - bw bench at every corner; doc/device_sweeps.md
-     - 1.87 MHz worst (ss_cold), 2.33 MHz at tt. Met.
+     - ro set by short nfet sinks, VOUTP and VOUTN drawn apart in the layout.
+     - bw bench at every corner, extracted core
+     - 1.24 MHz worst (ss_cold), 1.63 MHz at tt. Met.
    * - 7
      - An NMOS-input OTA cannot bring the fold gate down to 0.26 V at ss_cold.
      - medium
-     - vga_ea is a current-mirror OTA whose output reaches 0.2 V; lvt fold devices.
+     - Folded-cascode vga_boost and vga_ea whose outputs reach 0.2 V; lvt fold devices.
      - op bench, ea_out_low_margin_mv (row op_amplifier_floor)
-     - Every amplifier output stays at least 132 mV above the 0.2 V floor (ss_cold). Met.
+     - Every amplifier output stays at least 76 mV above the 0.2 V floor (ss_cold). Met at the
+       five corners; at ff_hot with resistors high one output sits 175 mV under it, open
+       (crossings_amplifier_floor).
    * - 8
      - Error-amplifier offset of 2 mV against 16 mV of Vds moves the minimum gain by about 1 dB.
      - medium
-     - Amplifier input devices of 300 um2.
-     - offset bench, per-sample gain (rows offset_gain_min, offset_gain_max)
-     - Gain sigma 10.7 dB at VCTRL minimum with one sample at -63.0 dB, 1.15 dB at mid, 1.25 dB at
-       maximum (tt, 30 samples). Open (review_gain_mismatch).
+     - Precise vga_ea and vga_boost cells (offset sigma at most 0.7 and 1 mV).
+     - amplifiers bench (rows amp_offset_*); offset bench, per-sample gain and span
+     - Amplifier offset sigma 0.38 to 0.46 mV; gain sigma 1.29 dB at VCTRL minimum and 1.60 dB
+       at maximum; every sample spans at least 38.3 dB. Met.
    * - 9
      - A tail copy at a different Vsd removes 2.4 to 5.5 percent too much and starves I_M.
      - medium
      - Removal referenced to the replica's own fold current; I_M of 10 uA a side.
      - op bench, i_m_*_ua (row op_i_m)
-     - I_M 9.4 uA (ss_cold) to 10.0 uA (ff_hot). Met.
+     - I_M 9.26 uA (ss_cold) to 9.98 uA (ff_hot). Met.
    * - 10
      - A first stage at VDD/2 cannot drive a second stage whose input needs 0.35 V.
      - low
@@ -108,8 +111,7 @@ Findings on the plan
      - medium
      - The function bench runs both orders and prints the worse.
      - function bench at every corner
-     - Both orders give the same span at every corner (32.8 dB at tt). The circuit starts;
-       the span at ff_hot (27.7 dB) is open under function.
+     - 36.2 dB (ff_hot) to 45.5 dB (ss_cold) of span from power-up in the worse order. Met.
 
 Cases from the second review
 ----------------------------
@@ -131,8 +133,67 @@ Cases from the second review
        mismatch run, DRC, LVS or extraction sees; with an Early voltage near 3 V a 1 percent
        current error moves an output by about 30 mV.
      - medium
-     - The layout must place the tails, output devices (MPO, MO1a, MO1b, MO2) and the CMFB DDA
-       pairs in common centroid too (ABBA or cross-coupled, with dummies), and its script must
-       check that the centroids of every matched group coincide.
-     - the layout script's centroid check, once vga_core is drawn
-     - Not built yet: the rule stands in the vga_core_layout row of signoff/pending.
+     - layout/vga_core.tcl places the input pair with the replica, the tails, the fold and
+       removal devices, the signal mirror and MO2, the output sources and sinks and the
+       common-mode pairs in common centroid with dummies, and fails when a group's centroids
+       differ by more than a grid step.
+     - the layout script; the planted fault input_pair_abab in signoff/vga_core.toml
+     - Every group's classes share one centroid; the ABAB fault is refused. DRC and LVS pass in
+       signoff/vga_core.toml. Met.
+
+Third round: the third edition
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 18 27
+
+   * - #
+     - failing case
+     - severity
+     - fix built
+     - shown by
+     - figure now
+   * - 12
+     - A diode-loaded CMFB with a large mirror ratio crosses near 2 GHz with 5 to 14 deg of
+       phase margin.
+     - high
+     - A degenerated differential-difference amplifier drives all of MO1 through a 1:4 mirror
+       into a high-impedance node with 6 pF to VSS, the loop's dominant pole; nothing is
+       trimmed at tt.
+     - stability bench, cm_loop_gain_db and pm_cmfb at VCTRL minimum, mid and maximum
+     - Loop gain 63.4 dB (ff_hot) to 70.7 dB (ff_cold); phase margin 55.8 deg (ff_cold) to
+       63.3 deg (ss_hot). Met.
+   * - 13
+     - A beta-proportional unit current makes Vds follow beta, out of triode at ss_cold and
+       17 mV at ff_hot's minimum gain.
+     - high
+     - The unit currents stay independent of beta; only the tracker's overdrive is held, by a
+       servo. R1 takes I_C2 straight from the generator.
+     - op bench: op_vov, op_vov_high, op_triode_margin, op_vds_min, op_vds_floor
+     - Vov 338.9 to 350.4 mV; triode margin 57 mV (ss_cold) to 140 mV; floor c under 0.1 mV.
+       Vds at minimum gain is 13.5 mV (ff_cold) to 22.7 mV (ss_hot) against 20 mV: open after
+       three recorded attempts (doc/failures.md, op_vds_min).
+   * - 14
+     - Recovering ro's span from lvt sources needs 1.4 mW.
+     - medium
+     - ro set by nfet MO1 at L = 0.15 um, whose Early voltage moves only from 1.04 to 1.16 V
+       over the control range, fed from long lvt copies of I_C1.
+     - ac bench at every corner; power bench at tt
+     - Span 36.2 dB (ff_hot) to 45.4 dB (ss_cold); power 0.621 mW at tt. Met.
+   * - 15
+     - The third edition's noise estimate was optimistic: 97 to 103 nV/rtHz at ff_hot.
+     - high
+     - Boosts without an output mirror, A13 = 0.5, long output devices, the overdrive held near
+       0.345 V.
+     - noise bench with its five largest contributors; offset bench, offset sigma
+     - 79.4 nV/rtHz at ff_hot; output offset sigma 47.4 mV. Met.
+   * - 16
+     - A bias that sets its own current can stay at zero.
+     - high
+     - A trickle copy of PREF into each servo leg keeps the servo's inputs conducting at zero
+       current; the servo and the follower each have a phase-margin row.
+     - startup bench from a forced zero-current state (rows startup_zero, startup);
+       stability bench (rows pm_bias_servo, pm_bias_follower)
+     - The tracker starts at 3 pA at most and settles to its operating current (ratio 1.000)
+       at every corner; phase margin 78.3 deg and 59.0 deg worst (ff_cold). Met.
