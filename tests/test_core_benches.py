@@ -4,6 +4,7 @@ import pytest
 from measure.__main__ import main
 from measure.gainlaw import periodic_mean
 from measure.loopgain import low_frequency_gain_db
+from test_loopgain import probe_runs
 
 
 def write_raw(path, plots):
@@ -127,13 +128,6 @@ def test_cm_bench_without_its_tone_record_fails(tmp_path, monkeypatch, capsys):
 
 
 # stability bench: the common-mode loop gain, worst of three control levels
-def probe_runs(gain, driver_impedance, load_impedance):
-    """Both runs of a series probe between a driver of gain -A and its load."""
-    ratio = driver_impedance / load_impedance
-    v_load = -1 / (1 + gain + ratio)
-    v_driver = 1 + v_load
-    node = 1 / (1 / load_impedance + (1 + gain) / driver_impedance)
-    return v_driver, v_load, node / load_impedance
 
 
 def stability_case(folder, cm_gains_db):

@@ -2,8 +2,10 @@
 
 Written by `make crossings` (measure/crossings.py) from fresh `signoff sim` runs of
 crossings/albvga.toml, which adds the corners below to the five of signoff/albvga.toml. The whole
-circuit is simulated on the schematic, and each block's shortest bench is run once at each
-crossing. CI does not run these corners.
+circuit is simulated with vga_core from the extraction of its drawn layout and the other
+blocks as schematics (signoff's rows say "schematic" for such a run), and each block's
+shortest bench is run once at each crossing. The amplifiers bench runs its 30 mismatch
+samples there too. CI does not run these corners.
 
 | corner | conditions |
 |---|---|
@@ -29,7 +31,7 @@ crossing. CI does not run these corners.
 | ss_cold_passives_low | vga_bias | op | op_vov, missed on the schematic: 283.926 mV (at least 300)<br>op_t_f, measured on the schematic: 0.995655 (no limit)<br>op_i_m, measured on the schematic: 9.25745 uA (no limit)<br>op_amplifier_floor, measured on the schematic: 127.945 mV (no limit)<br>op_vtoi_margin, measured on the schematic: 144.621 mV (no limit)<br>op_vov_high, met on the schematic: 284.521 mV (at most 360)<br>op_vds_min, missed on the schematic: 12.7069 mV (at least 20)<br>op_triode_margin, met on the schematic: 65.684 mV (at least 50)<br>op_vds_floor, met on the schematic: 0.0583541 mV (at most 2) |
 | ss_cold_passives_low | vga_vtoi | vtoi | vtoi_span, measured on the schematic: 48.1435 dB (no limit)<br>vtoi_linearity, measured on the schematic: 1.55699 dB (no limit)<br>vtoi_y, measured on the schematic: 0.867558 (no limit) |
 | ss_cold_passives_low | vga_ea, vga_boost | amplifiers | the bench failed to run |
-| ss_cold_passives_low | vga_core | cm | the bench failed to run |
+| ss_cold_passives_low | vga_core | cm | output_cm, met on the schematic: 1.37441 mV (at most 50) |
 | ss_cold_passives_low | start-up | startup | startup_zero, met on the schematic: 2.05454e-13 uA (at most 0.01)<br>startup, met on the schematic: 1 (at least 0.99, at most 1.01) |
 | ss_hot_passives_low | vga_bias | op | op_vov, missed on the schematic: 271.726 mV (at least 300)<br>op_t_f, measured on the schematic: 0.994597 (no limit)<br>op_i_m, measured on the schematic: 9.62009 uA (no limit)<br>op_amplifier_floor, measured on the schematic: 211.284 mV (no limit)<br>op_vtoi_margin, measured on the schematic: 119.359 mV (no limit)<br>op_vov_high, met on the schematic: 271.836 mV (at most 360)<br>op_vds_min, missed on the schematic: 16.9139 mV (at least 20)<br>op_triode_margin, met on the schematic: 104.73 mV (at least 50)<br>op_vds_floor, met on the schematic: 0.0135382 mV (at most 2) |
 | ss_hot_passives_low | vga_vtoi | vtoi | vtoi_span, measured on the schematic: 38.4169 dB (no limit)<br>vtoi_linearity, measured on the schematic: 0.306611 dB (no limit)<br>vtoi_y, measured on the schematic: 0.660223 (no limit) |
@@ -47,4 +49,4 @@ crossing. CI does not run these corners.
 | ff_hot_passives_high | vga_core | cm | output_cm, met on the schematic: 3.16759 mV (at most 50) |
 | ff_hot_passives_high | start-up | startup | startup_zero, met on the schematic: 3.11558e-06 uA (at most 0.01)<br>startup, met on the schematic: 1 (at least 0.99, at most 1.01) |
 
-Rows missed or benches failed: 13.
+Rows missed or benches failed: 12.
