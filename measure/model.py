@@ -1,0 +1,294 @@
+"""Stage model against the transistors at one corner"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from measure.bandwidth import bandwidth
+from measure.modelfit import (fit_fixed_conductance, fit_generator, fit_gm_compression, fit_pole,
+                              gain_error_db, generator_currents, model_gain_db, output_conductance)
+from measure.rawfile import RawFileError, read_raw
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCE = os.path.join(ROOT, "model", "albvga_stage.va")
+POINTS = 9
+SPAN = 0.35
+MIDDLE = POINTS // 2
+LOG_PROBLEMS = re.compile(r"error|aborted|no convergence|timestep too small|transient op failed", re.IGNORECASE)
+
+OUTPUT_C1 = " + ".join([f"@m.xdut.xvtoi.xmor{index}.msky130_fd_pr__nfet_01v8_lvt[id]" for index in (1, 2, 3)]
+                       + [f"@m.xdut.xvtoi.xmoc{index}.msky130_fd_pr__nfet_01v8_lvt[id]" for index in range(1, 17)])
+
+SWEEP = f"""let points = {POINTS}
+let index = 0
+while index < points
+  let level = -{SPAN} + index * {2 * SPAN} / (points - 1)
+  alter vctrl dc = level
+"""
+
+TRANSISTORS = """albvga blocks for the stage model
+.option num_threads=1
+.include {header}
+.include {netlist}
+.include {root}/cells/albvga.spice
+.include {root}/benches/fixture.spice
+
+* output current probes
+IZP 0 voutp dc 0 ac 0
+IZN 0 voutn dc 0 ac 0
+
+.control
+set appendwrite
+{sweep}
+  * generator currents
+  op
+  let vctrl_dc = level
+  let ic1 = {output_c1}
+  let ic2 = @r.xdut.xbias.xr1.rbody[i]
+  write generator.raw vctrl_dc ic1 ic2
+
+  * gain from the inputs
+  alter vinp acmag = 0.5
+  alter vinn acmag = -0.5
+  alter izp acmag = 0
+  alter izn acmag = 0
+  ac lin 1 100k 100k
+  write gain.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+
+  * output impedance from the probes
+  alter vinp acmag = 0
+  alter vinn acmag = 0
+  alter izp acmag = 0.5
+  alter izn acmag = -0.5
+  ac lin 1 100k 100k
+  write impedance.raw v(voutp) v(voutn)
+  let index = index + 1
+end
+
+* responses at both ends of the control range
+alter izp acmag = 0
+alter izn acmag = 0
+alter vinp acmag = 0.5
+alter vinn acmag = -0.5
+alter vctrl dc = -{span}
+ac dec 20 10k 2g
+write response.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+alter vctrl dc = {span}
+ac dec 20 10k 200meg
+write response.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+
+* input noise at maximum gain, source resistors quiet
+alter rsp noisy = 0
+alter rsn noisy = 0
+* without a summary count the spectrum stays the current plot
+noise v(voutp, voutn) vinp lin 1 200k 200k
+write noise.raw inoise_spectrum
+
+* differential output limit, overdriven at maximum gain
+alter vinp dc = 0.1
+alter vinn dc = -0.1
+op
+write swing.raw v(voutp) v(voutn)
+.endc
+.end
+"""
+
+MODEL = """albvga stage model
+.option num_threads=1
+
+* supply, references and the fixture's source and load
+VDD vdd 0 {vdd}
+VBIAS vbias 0 {half}
+VCTRL vctrl vbias 0
+VCM cm 0 0.35
+VINP inp_s cm dc 0 ac 0.5
+VINN inn_s cm dc 0 ac -0.5
+RSP inp_s vinp 1k
+RSN inn_s vinn 1k
+NSTAGE vdd 0 vinp vinn voutp voutn vctrl vbias stage
+CLP voutp 0 200f
+CLN voutn 0 200f
+.model stage albvga_stage {parameters}
+
+.control
+pre_osdi {osdi}
+set appendwrite
+{sweep}
+  ac lin 1 100k 100k
+  write model_gain.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+  let index = index + 1
+end
+alter vctrl dc = {span}
+ac dec 20 10k 200meg
+write model_response.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+.endc
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set; run the model bench through signoff")
+    return value
+
+
+def run(command, folder, log_name):
+    """Run one command in the run folder, keep its log, and fail on an error; return the log."""
+    print(f"model: running {' '.join(command)}", flush=True)
+    result = subprocess.run(["stdbuf", "-oL", *command], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    with open(os.path.join(folder, log_name), "w") as handle:
+        handle.write(result.stdout)
+    problems = [line for line in result.stdout.splitlines() if LOG_PROBLEMS.search(line)]
+    if result.returncode != 0 or problems:
+        raise RuntimeError(f"{command[0]} failed in {folder}/{log_name}: "
+                           + ("; ".join(problems[:3]) or f"exit {result.returncode}"))
+    return result.stdout
+
+
+def fallbacks(log):
+    """Records whose operating point came from ngspice's transient fallback, with their count."""
+    found, pending = {}, False
+    for line in log.splitlines():
+        if "Transient op finished successfully" in line:
+            pending = True
+        match = re.search(r'raw file "(.*)"', line)
+        if match and pending:
+            found[match.group(1)] = found.get(match.group(1), 0) + 1
+            pending = False
+    return found
+
+
+def response(plot):
+    return (plot["v(voutp)"] - plot["v(voutn)"]) / (plot["v(inp_s)"] - plot["v(inn_s)"])
+
+
+def records(folder, name, count):
+    plots = read_raw(os.path.join(folder, name))
+    if len(plots) != count:
+        raise RawFileError(f"{name} holds {len(plots)} records, not {count}")
+    return plots
+
+
+def measure_blocks(folder):
+    """Figures of the transistor run that the model takes its parameters from."""
+    generator = records(folder, "generator.raw", POINTS)
+    control = np.array([float(np.real(plot["vctrl_dc"][0])) for plot in generator])
+    ic1 = np.array([float(np.real(plot["ic1"][0])) for plot in generator])
+    ic2 = np.array([float(np.real(plot["ic2"][0])) for plot in generator])
+    gain = np.array([np.abs(response(plot)[0]) for plot in records(folder, "gain.raw", POINTS)])
+    impedance = np.array([np.abs(plot["v(voutp)"][0] - plot["v(voutn)"][0])
+                          for plot in records(folder, "impedance.raw", POINTS)])
+    ends = records(folder, "response.raw", 2)
+    noise = records(folder, "noise.raw", 1)[0]
+    swing = records(folder, "swing.raw", 1)[0]
+    return {
+        "control": control, "ic1": ic1, "ic2": ic2, "gain_db": 20 * np.log10(gain),
+        "impedance": impedance,
+        "bandwidth_min_gain": bandwidth(np.real(ends[0]["frequency"]), response(ends[0])),
+        "bandwidth_max_gain": bandwidth(np.real(ends[1]["frequency"]), response(ends[1])),
+        "input_noise": float(np.abs(noise["inoise_spectrum"][0])),
+        "swing": float(np.abs(np.real(swing["v(voutp)"][0] - swing["v(voutn)"][0]))),
+    }
+
+
+def fit(blocks):
+    """Every parameter of the model from the block figures."""
+    control = blocks["control"]
+    parameters = fit_generator(control, blocks["ic1"], blocks["ic2"])
+
+    # gain constant from VCTRL = VBIAS alone
+    parameters["b"] = float(10 ** (blocks["gain_db"][MIDDLE] / 20) / parameters["kappa"])
+
+    # triode pair and output stage, from the Norton transconductance and the output impedance
+    transconductance = 10 ** (blocks["gain_db"] / 20) / blocks["impedance"]
+    parameters["gm_compression"] = fit_gm_compression(control, blocks["ic2"], transconductance)
+    parameters["fixed_conductance"] = fit_fixed_conductance(control, blocks["ic1"], blocks["impedance"])
+
+    # pole through the model's own output conductance at the two ends
+    _, c1 = generator_currents(control[[-1, 0]], parameters["a"], parameters["inversion_n"],
+                               parameters["inversion_p"])
+    conductance = output_conductance(c1, parameters["fixed_conductance"])
+    pole, exponent = fit_pole(conductance[0], conductance[1], blocks["bandwidth_max_gain"],
+                              blocks["bandwidth_min_gain"])
+    parameters["pole"] = pole
+    parameters["pole_exponent"] = exponent
+    parameters["input_noise"] = blocks["input_noise"]
+    parameters["swing"] = blocks["swing"]
+    return parameters
+
+
+def model_card(parameters):
+    names = ("a", "kappa", "inversion_n", "inversion_p", "b", "gm_compression", "fixed_conductance",
+             "pole", "pole_exponent", "input_noise", "swing")
+    return " ".join(f"{name}={parameters[name]:.6g}" for name in names)
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    corner = environment("SIGNOFF_CORNER")
+
+    # compile the model into this run's folder
+    osdi = os.path.join(folder, "albvga_stage.osdi")
+    run(["openvaf", SOURCE, "-o", osdi], folder, "openvaf.log")
+
+    # simulate the blocks on transistors
+    with open(os.path.join(folder, "transistors.sp"), "w") as handle:
+        handle.write(TRANSISTORS.format(header=header, netlist=netlist, root=ROOT, sweep=SWEEP,
+                                        output_c1=OUTPUT_C1, span=SPAN))
+    log = run(["ngspice", "-b", "transistors.sp"], folder, "transistors.log")
+    for name, count in fallbacks(log).items():
+        print(f"note: {count} record(s) of {name} rest on ngspice's transient operating point")
+    blocks = measure_blocks(folder)
+    parameters = fit(blocks)
+
+    # simulate the model with those parameters
+    with open(os.path.join(folder, "model.sp"), "w") as handle:
+        handle.write(MODEL.format(vdd=vdd, half=vdd / 2, parameters=model_card(parameters), osdi=osdi,
+                                  sweep=SWEEP, span=SPAN))
+    run(["ngspice", "-b", "model.sp"], folder, "model.log")
+    model_db = np.array([20 * np.log10(np.abs(response(plot)[0]))
+                         for plot in records(folder, "model_gain.raw", POINTS)])
+    law_db = model_gain_db(blocks["control"], parameters, 100e3)
+    if np.abs(model_db - law_db).max() > 0.01:
+        raise RuntimeError("the compiled model's gain departs from its own equations by more than 0.01 dB")
+    model_response = records(folder, "model_response.raw", 1)[0]
+    model_bandwidth = bandwidth(np.real(model_response["frequency"]), response(model_response))
+
+    # compare at every control point
+    for level, transistor, model in zip(blocks["control"], blocks["gain_db"], model_db):
+        print(f"VCTRL - VBIAS = {level * 1000:+.1f} mV: transistors {transistor:.3f} dB, "
+              f"model {model:.3f} dB, error {model - transistor:+.3f} dB")
+    error, worst = gain_error_db(model_db, blocks["gain_db"])
+    print(f"largest error at VCTRL - VBIAS = {blocks['control'][worst] * 1000:+.1f} mV")
+    with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
+        json.dump({"corner": corner, "vdd": vdd, **{key: float(value) for key, value in parameters.items()}},
+                  handle, indent=1)
+
+    print(f"gain_error_db = {error:.6g}")
+    for name in ("a", "kappa", "b", "inversion_n", "inversion_p", "gm_compression", "fixed_conductance",
+                 "pole_exponent", "generator_residual_db"):
+        print(f"{name} = {parameters[name]:.6g}")
+    print(f"pole_mhz = {parameters['pole'] / 1e6:.6g}")
+    print(f"input_noise_nv = {parameters['input_noise'] * 1e9:.6g}")
+    print(f"swing_v = {parameters['swing']:.6g}")
+    print(f"bw_max_gain_mhz = {blocks['bandwidth_max_gain'] / 1e6:.6g}")
+    print(f"bw_min_gain_mhz = {blocks['bandwidth_min_gain'] / 1e6:.6g}")
+    print(f"model_bw_max_gain_mhz = {model_bandwidth / 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, RawFileError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
