@@ -259,6 +259,7 @@ def bench_vtoi():
     for name, values in (("ic1", ic1), ("ic2", ic2)):
         for label, index in (("min", 0), ("mid", 7), ("max", 14)):
             show(f"{name}_{label}_ua", values[index] * 1e6)
+    show("ratio_mid", ic2[7] / ic1[7])
 
     # y of the whole law, and of each pair from its own end currents
     y, kappa = fit_y(control, ic2 / ic1)
