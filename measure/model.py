@@ -9,7 +9,8 @@ import sys
 import numpy as np
 
 from measure.bandwidth import bandwidth
-from measure.modelfit import (fit_fixed_conductance, fit_generator, fit_gm_compression, fit_pole,
+from measure.generator import FLOOR_C1, FLOOR_C2
+from measure.modelfit import (fit_generator, fit_gm_compression, fit_pole, fit_ro_exponent,
                               gain_error_db, generator_currents, model_gain_db, output_conductance)
 from measure.rawfile import RawFileError, read_raw
 
@@ -208,24 +209,26 @@ def fit(blocks):
     # triode pair and output stage, from the Norton transconductance and the output impedance
     transconductance = 10 ** (blocks["gain_db"] / 20) / blocks["impedance"]
     parameters["gm_compression"] = fit_gm_compression(control, blocks["ic2"], transconductance)
-    parameters["fixed_conductance"] = fit_fixed_conductance(control, blocks["ic1"], blocks["impedance"])
+    parameters["ro_exponent"] = fit_ro_exponent(control, blocks["ic1"], blocks["impedance"])
 
     # pole through the model's own output conductance at the two ends
     _, c1 = generator_currents(control[[-1, 0]], parameters["a"], parameters["inversion_n"],
                                parameters["inversion_p"])
-    conductance = output_conductance(c1, parameters["fixed_conductance"])
+    conductance = output_conductance(c1, parameters["ro_exponent"])
     pole, exponent = fit_pole(conductance[0], conductance[1], blocks["bandwidth_max_gain"],
                               blocks["bandwidth_min_gain"])
     parameters["pole"] = pole
     parameters["pole_exponent"] = exponent
+    parameters["floor_c2"] = FLOOR_C2
+    parameters["floor_c1"] = FLOOR_C1
     parameters["input_noise"] = blocks["input_noise"]
     parameters["swing"] = blocks["swing"]
     return parameters
 
 
 def model_card(parameters):
-    names = ("a", "kappa", "inversion_n", "inversion_p", "b", "gm_compression", "fixed_conductance",
-             "pole", "pole_exponent", "input_noise", "swing")
+    names = ("a", "kappa", "floor_c2", "floor_c1", "inversion_n", "inversion_p", "b", "gm_compression",
+             "ro_exponent", "pole", "pole_exponent", "input_noise", "swing")
     return " ".join(f"{name}={parameters[name]:.6g}" for name in names)
 
 
@@ -274,7 +277,7 @@ def main():
                   handle, indent=1)
 
     print(f"gain_error_db = {error:.6g}")
-    for name in ("a", "kappa", "b", "inversion_n", "inversion_p", "gm_compression", "fixed_conductance",
+    for name in ("a", "kappa", "b", "inversion_n", "inversion_p", "gm_compression", "ro_exponent",
                  "pole_exponent", "generator_residual_db"):
         print(f"{name} = {parameters[name]:.6g}")
     print(f"pole_mhz = {parameters['pole'] / 1e6:.6g}")

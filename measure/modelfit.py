@@ -22,9 +22,9 @@ def generator_currents(control, a, inversion_n, inversion_p):
     return c2, c1
 
 
-def output_conductance(c1, fixed_conductance):
-    """Output conductance relative to VCTRL = VBIAS, of which a fixed share does not follow I_C1."""
-    return (1 - fixed_conductance) * np.asarray(c1, dtype=float) + fixed_conductance
+def output_conductance(c1, ro_exponent):
+    """Output conductance relative to VCTRL = VBIAS, as a power of I_C1."""
+    return np.asarray(c1, dtype=float) ** ro_exponent
 
 
 def transconductance(c2, gm_compression):
@@ -37,7 +37,7 @@ def model_gain_db(control, parameters, frequency=0.0):
     """Gain of the stage model at each control level, in dB, at a frequency (Hz) below its limit."""
     c2, c1 = generator_currents(control, parameters["a"], parameters["inversion_n"],
                                 parameters["inversion_p"])
-    conductance = output_conductance(c1, parameters["fixed_conductance"])
+    conductance = output_conductance(c1, parameters["ro_exponent"])
     gain = (parameters["b"] * parameters["kappa"] * transconductance(c2, parameters["gm_compression"])
             / conductance)
     pole = parameters["pole"] * conductance ** parameters["pole_exponent"]
@@ -66,28 +66,28 @@ def _series(control, *values):
 
 
 def fit_generator(control, ic1, ic2):
-    """Slope a, offset ratio kappa and the inversion of each pair from the generator's currents.
+    """Slope a, offset ratio kappa and the inversion of each pair from the generator's I_C2 / I_C1.
 
-    a, inversion_n and inversion_p fit both currents, each relative to its value at VCTRL = VBIAS,
-    by least squares in log; kappa is I_C2 / I_C1 at VCTRL = VBIAS. A fit whose worst residual
-    exceeds GENERATOR_TOLERANCE_DB fails, since the generator then does not follow the law.
+    a, inversion_n and inversion_p fit the ratio, relative to its value at VCTRL = VBIAS, by least
+    squares in log; kappa is the ratio at VCTRL = VBIAS. A fit whose worst residual exceeds
+    GENERATOR_TOLERANCE_DB fails, since the generator then does not follow the law.
     """
     control, (ic1, ic2), middle = _series(control, ic1, ic2)
-    c2_measured = ic2 / ic2[middle]
-    c1_measured = ic1 / ic1[middle]
+    ratio = ic2 / ic1
+    measured = np.log(ratio / ratio[middle])
 
     def residual(parameters):
         c2, c1 = generator_currents(control, *parameters)
-        return np.concatenate([np.log(c2_measured / c2), np.log(c1_measured / c1)])
+        return measured - np.log(c2 / c1)
 
-    # start from the square law, bound a to a rising I_C2
+    # start from the square law, bound a to a rising ratio
     result = least_squares(residual, [1.0 / np.abs(control).max(), 5.0, 5.0],
                            bounds=([1e-3, 0.3, 0.3], [50.0, 200.0, 200.0]))
     worst_db = float(np.abs(result.fun).max() * 20 / np.log(10))
     if not result.success or worst_db > GENERATOR_TOLERANCE_DB:
-        raise ValueError(f"the generator's currents do not follow the law (worst residual {worst_db:.2f} dB)")
+        raise ValueError(f"the generator's ratio does not follow the law (worst residual {worst_db:.2f} dB)")
     a, inversion_n, inversion_p = (float(value) for value in result.x)
-    return {"a": a, "kappa": float(ic2[middle] / ic1[middle]), "inversion_n": inversion_n,
+    return {"a": a, "kappa": float(ratio[middle]), "inversion_n": inversion_n,
             "inversion_p": inversion_p, "generator_residual_db": worst_db}
 
 
@@ -112,18 +112,17 @@ def fit_gm_compression(control, ic2, transconductance_measured):
     return _one_parameter(lambda theta: measured - np.log(transconductance(c2, theta)))
 
 
-def fit_fixed_conductance(control, ic1, impedance):
-    """Share of the output conductance at VCTRL = VBIAS that does not follow I_C1.
+def fit_ro_exponent(control, ic1, impedance):
+    """Exponent p of the output conductance on I_C1, go = c1^p, from the output impedance.
 
-    The conductance is the inverse of the output impedance; both it and I_C1 are taken relative
-    to VCTRL = VBIAS, and the fit is by least squares in log.
+    Both are taken relative to VCTRL = VBIAS, and the fit is by least squares in log.
     """
     control, (ic1, impedance), middle = _series(control, ic1, impedance)
-    c1 = ic1 / ic1[middle]
-    measured = np.log(impedance[middle] / impedance)
-    if np.ptp(c1) <= 0:
+    current = np.log(ic1 / ic1[middle])
+    conductance = np.log(impedance[middle] / impedance)
+    if np.sum(current * current) <= 0:
         raise ValueError("I_C1 does not move over the control points")
-    return _one_parameter(lambda share: measured - np.log(output_conductance(c1, share)))
+    return float(np.sum(current * conductance) / np.sum(current * current))
 
 
 def fit_pole(conductance_max_gain, conductance_min_gain, bandwidth_max_gain, bandwidth_min_gain):

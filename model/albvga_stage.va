@@ -17,10 +17,10 @@ module albvga_stage(VDD, VSS, VINP, VINN, VOUTP, VOUTN, VCTRL, VBIAS);
     parameter real inversion_n = 4.0 from (0:inf);
     parameter real inversion_p = 4.0 from (0:inf);
 
-    // core: gain = B I_C2 / I_C1 with the triode pair's compression and the output's fixed conductance
+    // core: gain = B I_C2 / I_C1 with the triode pair's compression and the output's own exponent
     parameter real b = 2.5 from (0:inf);
     parameter real gm_compression = 0.0 from (-1:1);
-    parameter real fixed_conductance = 0.0 from (-1:1);
+    parameter real ro_exponent = 1.0 from (0:inf);
 
     // output pole at VCTRL = VBIAS, following the output conductance
     parameter real pole = 5e6 from (0:inf);
@@ -52,7 +52,7 @@ module albvga_stage(VDD, VSS, VINP, VINN, VOUTP, VOUTN, VCTRL, VBIAS);
 
         // gm follows I_C2, the output conductance follows I_C1
         gm_relative = c2 / (1 + gm_compression * (c2 - 1));
-        go_relative = (1 - fixed_conductance) * c1 + fixed_conductance;
+        go_relative = pow(c1, ro_exponent);
         gain = b * kappa * gm_relative / go_relative;
         pole_hz = pole * pow(go_relative, pole_exponent);
 

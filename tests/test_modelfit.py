@@ -5,8 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure.model import measure_blocks, model_card
-from measure.modelfit import (fit_fixed_conductance, fit_generator, fit_gm_compression, fit_pole,
+from measure.model import fallbacks, measure_blocks, model_card, run
+from measure.modelfit import (fit_generator, fit_gm_compression, fit_pole, fit_ro_exponent,
                               gain_error_db, generator_currents, model_gain_db, output_conductance,
                               transconductance)
 from measure.rawfile import RawFileError
@@ -14,8 +14,8 @@ from measure.rawfile import RawFileError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
-KNOWN = {"a": 2.4, "kappa": 1.1, "inversion_n": 4.0, "inversion_p": 2.5, "b": 2.2,
-         "gm_compression": 0.05, "fixed_conductance": 0.03, "pole": 1.6e6, "pole_exponent": 0.2,
+KNOWN = {"a": 2.4, "kappa": 1.1, "floor_c2": 0.25, "floor_c1": 0.15, "inversion_n": 4.0, "inversion_p": 2.5, "b": 2.2,
+         "gm_compression": 0.05, "ro_exponent": 0.95, "pole": 1.6e6, "pole_exponent": 0.2,
          "input_noise": 46e-9, "swing": 1.2}
 
 
@@ -35,6 +35,8 @@ def test_generator_law_is_recovered():
     fitted = fit_generator(control(), ic1, ic2)
     assert fitted["a"] == pytest.approx(KNOWN["a"], rel=0.01)
     assert fitted["kappa"] == pytest.approx(KNOWN["kappa"], rel=0.01)
+    assert fitted["inversion_n"] == pytest.approx(KNOWN["inversion_n"], rel=0.01)
+    assert fitted["inversion_p"] == pytest.approx(KNOWN["inversion_p"], rel=0.01)
     assert fitted["generator_residual_db"] < 0.01
 
 
@@ -47,7 +49,7 @@ def test_twice_the_slope_is_seen_as_such():
 def test_swapped_currents_fail():
     print("feeding I_C1 as I_C2: the law falls, which the fit must refuse")
     ic1, ic2 = known_currents()
-    with pytest.raises(ValueError, match="do not follow the law"):
+    with pytest.raises(ValueError, match="does not follow the law"):
         fit_generator(control(), ic2, ic1)
 
 
@@ -65,11 +67,16 @@ def test_gm_compression_is_recovered_with_its_sign(theta):
     assert fit_gm_compression(control(), ic2, gm) == pytest.approx(theta, rel=0.01)
 
 
-@pytest.mark.parametrize("share", [0.03, -0.03])
-def test_fixed_conductance_is_recovered_with_its_sign(share):
+@pytest.mark.parametrize("exponent", [0.95, 1.9])
+def test_ro_exponent_is_recovered(exponent):
     ic1, _ = known_currents()
-    impedance = 5e4 / output_conductance(ic1 / ic1[4], share)
-    assert fit_fixed_conductance(control(), ic1, impedance) == pytest.approx(share, rel=0.01)
+    impedance = 5e4 / output_conductance(ic1 / ic1[4], exponent)
+    assert fit_ro_exponent(control(), ic1, impedance) == pytest.approx(exponent, rel=0.01)
+
+
+def test_impedance_that_rises_with_current_gives_a_negative_exponent():
+    ic1, _ = known_currents()
+    assert fit_ro_exponent(control(), ic1, 5e4 * ic1 / ic1[4]) == pytest.approx(-1.0, rel=0.01)
 
 
 def test_pole_and_exponent_are_recovered_from_either_end():
@@ -157,3 +164,29 @@ print v(voutp) v(voutn) >> {tmp_path}/gain.txt
     assert values["inoise_spectrum"][0] == pytest.approx(KNOWN["input_noise"], rel=1e-3)
     assert values["v(voutp)"][0] == pytest.approx(0.9, abs=1e-6)
     assert values["v(voutn)"][0] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_fallback_records_are_counted():
+    log = "\n".join([
+        'binary raw file "generator.raw"',
+        "Note: Transient op started",
+        "Note: Transient op finished successfully",
+        'binary raw file "generator.raw"',
+        'binary raw file "gain.raw"',
+        "Note: Transient op finished successfully",
+        'binary raw file "gain.raw"',
+    ])
+    assert fallbacks(log) == {"generator.raw": 1, "gain.raw": 1}
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector ic1", "doAnalyses: TRAN:  Timestep too small",
+                                  "Transient op failed"])
+def test_run_fails_on_a_simulator_error(tmp_path, line):
+    with pytest.raises(RuntimeError):
+        run(["sh", "-c", f"echo '{line}'"], str(tmp_path), "bad.log")
+    assert (tmp_path / "bad.log").read_text().strip() == line
+
+
+def test_run_fails_on_a_non_zero_exit(tmp_path):
+    with pytest.raises(RuntimeError, match="exit 3"):
+        run(["sh", "-c", "exit 3"], str(tmp_path), "exit.log")

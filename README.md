@@ -126,8 +126,8 @@ benches, with the extracted core, at the five corners.
 
 ## Getting started
 
-You need the SKY130 PDK under $PDK_ROOT (sky130A), ngspice 45, Magic, netgen, Python 3 with
-venv, GNU make, and the sign-off tool `signoff`, which this project needs and does not contain.
+You need the SKY130 PDK under $PDK_ROOT (sky130A), ngspice 45, OpenVAF, Magic, netgen, Python 3
+with venv, GNU make, and the sign-off tool `signoff`, which this project needs and does not contain.
 Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
 everything that failed is on the pending list (signoff/pending). The Python packages of the
 measurements (requirements.txt) are installed by make into build/venv on first use.
@@ -146,6 +146,7 @@ Other targets:
 | `make layout` | build/layout/vga_core.gds and .mag from layout/vga_core.tcl |
 | `make layout-plot` | doc/plots/vga_core_layout.png from the built GDS ($PYTHON_EXE with its klayout module) |
 | `make bench BENCH=ac CORNER=ss_cold` | one bench at one corner, with every figure it prints |
+| `make bench BENCH=model CORNER=tt` | the stage model fitted at one corner and held against the transistors |
 | `make results` | the results table above, from the last `signoff run` |
 | `make plots` | doc/plots/gain_law.png and response.png, from fresh runs at the five corners |
 | `make sweeps` | doc/device_sweeps.md, the device figures that the budgets rest on |
@@ -184,6 +185,50 @@ row, core_gain_max: the maximum gain of the whole circuit around the extracted c
 
 ![vga_core layout](doc/plots/vga_core_layout.png)
 
+## Model
+
+model/albvga_stage.va is one albvga stage in Verilog-A for OpenVAF. Its ports are those of the
+IP less IREF (VDD, VSS, VINP, VINN, VOUTP, VOUTN, VCTRL, VBIAS), and it reads like the circuit's
+law:
+
+```
+y = a (VCTRL - VBIAS)
+F(u, m) = (ln(1 + exp(m u)) / m)^2
+c2 = (0.25 + F(1 + y, m_n)) / (0.25 + F(1, m_n))
+c1 = (0.15 + F(1 - y, m_p)) / (0.15 + F(1, m_p))
+I_C2 / I_C1 = kappa c2 / c1
+gm = c2 / (1 + theta (c2 - 1))
+go = c1^p
+gain = B kappa gm / go
+pole = p0 go^s
+```
+
+F is the EKV interpolation of a square-law pair, which tends to u^2 for large m, so c2 and c1
+are the generator's currents relative to VCTRL = VBIAS with the floor terms as built. The output
+passes one pole and a tanh limit at the measured swing, the input carries a white noise, and the
+output common mode is VBIAS. The outputs are ideal sources, so the pole is the one measured into
+the bench's 200 fF and does not move with another load.
+
+| parameter | in the model | taken from |
+|---|---|---|
+| a, m_n, m_p | a, inversion_n, inversion_p | the generator's I_C2 / I_C1 at nine VCTRL points, by least squares in log |
+| kappa (offset ratio) | kappa | I_C2 / I_C1 at VCTRL = VBIAS |
+| B (gain constant) | b | the gain at VCTRL = VBIAS over kappa |
+| theta | gm_compression | the stage's Norton transconductance (gain over output impedance) against I_C2 |
+| p | ro_exponent | the output impedance, from a differential test current into the outputs, against I_C1 |
+| p0, s | pole, pole_exponent | the -3 dB bandwidth at maximum and at minimum gain |
+| input noise | input_noise | .noise at maximum gain and 200 kHz, source resistors silent |
+| swing | swing | the differential output at maximum gain with 200 mV of differential DC at the input |
+
+The command bench `model` (measure/model.py) simulates these blocks in one ngspice run of the
+whole circuit with the extracted core at the corner under test, fits the parameters
+(measure/modelfit.py), compiles the model with openvaf into the run folder, sweeps it over the
+same nine points, and prints gain_error_db, the largest difference between the two gains, for the
+model_agreement row (at most 1.0 dB at every corner). Only B is taken from the gain itself, at
+VCTRL = VBIAS, so the other eight points test the law. The transistors' bandwidth hardly moves
+over the control range, so the fitted exponent s is near zero. The model's noise is the density
+at maximum gain, so it reads low at lower gains.
+
 ## Verification
 
 Every bench is a plain ngspice deck under benches/ that instantiates albvga, feeds the input
@@ -205,7 +250,8 @@ deck, and tested by known-answer cases under tests/.
 | offset | .tran and .ac of one mismatch sample (30 samples, fixed seeds) | cm_err_mv, vos_out_mv, span_db, gain at min, mid, max |
 | amplifiers | .tran at VCTRL min, mid and max | each amplifier's held node against its reference |
 | op | .tran at VCTRL min, mid and max, device table of sense copies held at the core devices' terminal voltages | triode Vov, Vds and margin, the floor of Vds = I_C2 R1 + c, T_F, I_M, amplifier outputs, vtoi margins |
-| vtoi | .tran at 15 VCTRL points | I_C2 / I_C1 span, best-line error and the fitted y |
+| vtoi | .tran at 15 VCTRL points | I_C2 / I_C1 span, best-line error, the fitted y, and ratio_mid (I_C2 / I_C1 at VCTRL = VBIAS) |
+| model | command bench: the blocks on transistors, the fit, and the compiled model over nine VCTRL points | gain_error_db and every model parameter |
 | startup | .tran from a forced zero-current state | the tracker's current against its settled value |
 | devices | .dc device sweeps | Early voltage of the output devices, lvt threshold |
 | core_gain | .ac at maximum gain (signoff/vga_core.toml) | core_gain_max_db |
@@ -214,10 +260,12 @@ The op bench reads the triode pair and I_M through sense copies, devices of the 
 voltage sources at the terminal voltages of the core's own devices, because the extraction of
 the drawn core renumbers its devices.
 
-Two planted faults are [[fault]] entries: tests/faults/boost_inputs_swapped.patch (boost_p's
-inputs swapped on the top-level instance line, caught by the op_vov_high row) and
-tests/faults/input_pair_abab.patch (one row of the input pair placed ABAB, refused by the
-layout script's centroid check).
+Three planted faults are [[fault]] entries: tests/faults/boost_inputs_swapped.patch (boost_p's
+inputs swapped on the top-level instance line, caught by the op_vov_high row),
+tests/faults/control_copy_missing.patch (one of the eight copies of the control drain diodes
+left out of I_C2 in vga_vtoi, which moves the model's offset ratio kappa and is caught by the
+vtoi_kappa row) and tests/faults/input_pair_abab.patch (one row of the input pair placed ABAB,
+refused by the layout script's centroid check).
 
 CI runs .ci/run, which installs the packages it needs, prints signoff/pending and calls
 `make test`.
