@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 SIM_DIR = build/signoff/albvga.sim.$(1)/spec/$(1)/$(CORNER)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv layout layout-plot function bench test pytest signoff sweeps plots crossings results clean
+.PHONY: all venv layout layout-plot function bench test pytest signoff sweeps plots crossings cascade results clean
 
 all: layout function
 
@@ -63,6 +63,10 @@ plots: venv layout
 # each block's shortest bench at the crossings, outside CI
 crossings: venv layout
 	$(PYTHON) -m measure.crossings doc/crossings.md
+
+# two stage models in cascade, parameters fitted at the five corners
+cascade: venv layout
+	$(PYTHON) -m measure.cascade doc/cascade.md doc/plots/cascade.png
 
 # README table from the last signoff run
 results: venv
