@@ -32,7 +32,7 @@ WORKERS = 3
 # law tolerance of the compiled pair, as in the model bench
 LAW_TOLERANCE_DB = 0.01
 
-FITTED = ("a", "kappa", "inversion_n", "inversion_p", "b", "gm_compression", "fixed_conductance",
+FITTED = ("a", "kappa", "inversion_n", "inversion_p", "b", "gm_compression", "ro_exponent",
           "pole", "pole_exponent", "input_noise", "swing")
 
 PRINTING = threading.Lock()
@@ -156,7 +156,7 @@ def write_deck(folder, corner, parameters, osdi):
     """Write the cascade deck of one corner and return its path."""
     sweep = "\n".join(STEP.format(level=level, frequency=FREQUENCY, start=SWEEP_START, stop=SWEEP_STOP)
                       for level in control_levels())
-    card = f"{model_card(parameters)} floor_c2={parameters['floor_c2']:.6g} floor_c1={parameters['floor_c1']:.6g}"
+    card = model_card(parameters)
     text = DECK.format(corner=corner, vdd=f"{parameters['vdd']:.6g}", half=f"{parameters['vdd'] / 2:.6g}",
                        common_mode=INPUT_COMMON_MODE,
                        corner_hz=highpass_corner(BIAS_RESISTANCE, COUPLING_CAPACITANCE),

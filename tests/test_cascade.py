@@ -163,7 +163,7 @@ def test_compiled_pair_meets_its_law_and_two_poles(tmp_path):
 
     # two equal poles at the top of the control range
     _, c1 = generator_currents(0.35, parameters["a"], parameters["inversion_n"], parameters["inversion_p"])
-    pole = parameters["pole"] * output_conductance(c1, parameters["fixed_conductance"]) ** parameters["pole_exponent"]
+    pole = parameters["pole"] * output_conductance(c1, parameters["ro_exponent"]) ** parameters["pole_exponent"]
     assert result["control_max_gain"] == pytest.approx(0.35)
     assert result["upper_hz"] == pytest.approx(pole * math.sqrt(math.sqrt(2) - 1), rel=0.02)
     assert result["lower_hz"] == pytest.approx(1 / (2 * math.pi * 1.6e6 * 10e-12), rel=0.03)
