@@ -12,11 +12,11 @@ Note that the model's outputs are ideal sources, so the 200 fF loads do not move
 
 | corner | VDD (V) | span (dB) | best-line error (dB) | maximum gain (dB) | minimum gain (dB) | upper -3 dB (MHz) | lower -3 dB (kHz) | model error (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 80.12 | 1.42 | 55.40 | -24.72 | 1.059 | 9.81 | 0.116 |
-| ss_cold | 1.62 | 91.42 | 2.43 | 71.97 | -19.46 | 0.809 | 9.75 | 0.353 |
-| ss_hot | 1.62 | 72.68 | 0.84 | 53.32 | -19.36 | 0.957 | 9.79 | 0.231 |
-| ff_cold | 1.98 | 90.26 | 2.22 | 61.14 | -29.12 | 1.083 | 9.81 | 0.505 |
-| ff_hot | 1.98 | 72.77 | 1.41 | 41.52 | -31.26 | 0.916 | 9.78 | 0.269 |
+| tt | 1.80 | 79.80 | 1.21 | 55.41 | -24.39 | 1.059 | 9.81 | 0.085 |
+| ss_cold | 1.62 | 90.94 | 2.54 | 71.72 | -19.22 | 0.809 | 9.75 | 0.418 |
+| ss_hot | 1.62 | 72.49 | 0.87 | 53.00 | -19.49 | 0.957 | 9.79 | 0.070 |
+| ff_cold | 1.98 | 89.80 | 2.49 | 61.49 | -28.31 | 1.083 | 9.81 | 0.158 |
+| ff_hot | 1.98 | 72.36 | 1.15 | 41.71 | -30.66 | 0.916 | 9.78 | 0.067 |
 
 The model error is the model bench's largest gain difference between one model stage and the transistors at nine control points.
 

@@ -115,6 +115,7 @@ Figures from the model command bench (`signoff sim signoff/albvga.toml model`), 
 
 | what failed | cause | fix |
 |---|---|---|
-| The reference design's law, gain = B I_C2 / I_C1 with the square law and the floor terms, missed the transistors by 2.9 dB at maximum gain at tt, with a, kappa from a fit of the generator's ratio and B from VCTRL = VBIAS. | The law's fit to the generator's own ratio left 1 dB of residual, because the strong end of each square-law pair leaves square law and its weak end nears weak inversion. The core's gm and ro then each follow their current with an exponent near 0.95 rather than 1. | An EKV interpolation (ln(1 + exp(m u)) / m)^2 for each pair, fitted with a shared a to both currents (0.18 dB of residual at tt), gm compression theta from the stage's Norton transconductance against I_C2, and a term for the output conductance from the output impedance against I_C1. |
-| With the output conductance written as (1 - phi) I_C1 + phi, a share phi that does not follow I_C1, the model missed by 0.70 dB at maximum gain at tt when phi and theta were fitted by linear least squares, and by 0.50 dB at minimum gain at ff_cold when fitted in log. | A linear fit weights the large currents, while the gain error in dB comes from the small ones. In log, the fixed share still left 0.26 to 0.37 dB of curvature at minimum gain, where I_C1 is largest. | The output conductance as a power of I_C1, go = c1^p (p = 0.94 to 0.96 with 0.06 dB of residual at every corner), and theta fitted in log. |
-| The first model bench refused ss_cold. | At VCTRL - VBIAS = -262.5 mV all three of ngspice's stepping methods failed, and the operating point came from its transient fallback. | The bench accepts a fallback that finishes and prints which records rest on one; an error or a fallback that fails still fails the run. That point is the worst of ss_cold (0.35 dB against 0.10 dB or less at its neighbours). |
+| The reference design's law, gain = B I_C2 / I_C1 with the square law and the floor terms, missed the transistors by 2.9 dB at maximum gain at tt, with a, kappa from a fit of the generator's ratio and B from VCTRL = VBIAS. | The square law's fit to the generator's ratio left 1 dB of residual, because the strong end of each pair leaves square law and its weak end nears weak inversion. The core's gm and ro also follow their currents with exponents near 0.95 rather than 1. | An EKV interpolation (ln(1 + exp(m u)) / m)^2 for each pair, gm compression theta from the stage's Norton transconductance against I_C2, and a term for the output conductance from the output impedance against I_C1. |
+| With the output conductance written as (1 - phi) I_C1 + phi, a share phi that does not follow I_C1, the model missed by 0.70 dB at maximum gain at tt with phi and theta fitted by linear least squares, and by 0.50 dB at minimum gain at ff_cold with both fitted in log. | A linear fit weights the large currents, while the gain error in dB comes from the small ones. In log, the fixed share still left 0.26 to 0.37 dB of curvature at minimum gain, where I_C1 is largest. | The output conductance as a power of I_C1, go = c1^p (p = 0.94 to 0.96, with at most 0.06 dB of residual at every corner), and theta fitted in log. |
+| With the power law in place, the model missed by 0.26 dB at tt, 0.43 dB at ss_hot and 0.47 dB at ss_cold, worse than before. | a, m_n and m_p were fitted to I_C2 and I_C1 each, with one a for both pairs. One a cannot fit both pairs (a separate fit gives 2.34 and 2.49 per volt at tt), and the compromise left errors of opposite sign in c2 and c1, which add in the gain. | a, m_n and m_p fitted to the ratio I_C2 / I_C1, which is what the gain follows: 0.085 dB at tt, 0.070 at ss_hot, 0.158 at ff_cold and 0.067 at ff_hot. |
+| The first model bench refused ss_cold. | At VCTRL - VBIAS = -262.5 mV all three of ngspice's stepping methods failed, and the operating point came from its transient fallback. A fresh operating point at that level converges, so the failure comes from the state that the sweep leaves, and the fallback's point is not fully settled (I_C2 0.6 % low). | The bench accepts a fallback that finishes and prints which records rest on one; an error or a fallback that fails still fails the run. That point sets the worst error of ss_cold, 0.42 dB, against 0.24 dB or less at every other point of that corner. |
