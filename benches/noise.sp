@@ -9,7 +9,7 @@ alter rsp noisy = 0
 alter rsn noisy = 0
 
 alter vctrl dc = 0.35
-noise v(voutp, voutn) vinp dec 20 100k 400k
+noise v(voutp, voutn) vinp dec 20 1k 10meg
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
 
