@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 SIM_DIR = build/signoff/albvga.sim.$(1)/spec/$(1)/$(CORNER)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all venv layout layout-plot function bench test pytest signoff sweeps plots crossings results clean
+.PHONY: all venv layout layout-plot function bench test pytest signoff sweeps plots crossings results datasheet clean
 
 all: layout function
 
@@ -67,6 +67,10 @@ crossings: venv layout
 # README table from the last signoff run
 results: venv
 	$(PYTHON) -m measure.results $(CONFIG) build/signoff/albvga/spec/values.csv README.md
+
+# datasheet tables from the last whole signoff run of each configuration
+datasheet: venv
+	$(PYTHON) -m measure.datasheet $(CONFIG) build/signoff doc/datasheet.md
 
 clean:
 	rm -rf build
