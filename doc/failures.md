@@ -28,7 +28,7 @@ block or whole-circuit benches named, schematic, at the corner given.
 | The 2.6 pF output capacitor that the replica loops needed held the boosts to 0.2 to 0.9 MHz, and the signal bandwidth to 1.15 to 1.77 MHz. | One cell serves both the slow replica loops and the fast boosts. | About 1 pF in the cell, and the replica loops' dominant poles moved into vga_core (6 pF on V3, 4.5 pF on VC_R): boost crossover 5 to 6 MHz, 2.33 MHz of signal bandwidth at tt. |
 | The boost loop was unstable again (-30 to 13 deg) without an output capacitor. | The PMOS mirror pole near 20 MHz, from the 300 um2 pair's gate-to-drain capacitance. | PMOS mirrors at L = 1 um and 1 pF at OUT. |
 | OUT could not reach 0.2 V (0.26 V) with a W = 2, L = 2 um NMOS mirror. | Too far into strong inversion at 2 uA. | W = 6, L = 3 um, near weak inversion. |
-| The input-referred noise stayed near 52 nV/rtHz against a 20 nV/rtHz aim. | At 16 uA an instance, the pair's thermal noise (24 nV/rtHz) and the output mirror (28 nV/rtHz a device) are what that current allows. | Open: listed under noise in signoff/pending. |
+| The input-referred noise stayed near 52 nV/rtHz against a 20 nV/rtHz aim. | At 16 uA an instance, the pair's thermal noise (24 nV/rtHz) and the output mirror (28 nV/rtHz a device) are what that current allows. | Left open at the time; the third edition split the cells into vga_ea and vga_boost (section Third edition: vga_ea and vga_boost). |
 
 ## vga_core and vga_bias
 
@@ -52,7 +52,7 @@ block or whole-circuit benches named, schematic, at the corner given.
 
 | what failed | cause | fix |
 |---|---|---|
-| The gain span at tt fell from 35.8 dB to 32.8 dB with the second generator, and ff_hot gives 27.7 dB. | The output resistance spans only 5.2 times for 9.9 times in I_PO (ac and op benches, tt), because the Early voltage of the lvt output sources rises from 3.3 V to 6.7 V with current; and y falls with sqrt(beta) when hot. | Output sources at L = 1.5 um instead of 0.75 um were tried (ac bench, tt): 34.0 dB of span but 1.1 MHz of bandwidth and 117 mV of common mode, so they were not kept. Open: listed under gain_span in signoff/pending. |
+| The gain span at tt fell from 35.8 dB to 32.8 dB with the second generator, and ff_hot gives 27.7 dB. | The output resistance spans only 5.2 times for 9.9 times in I_PO (ac and op benches, tt), because the Early voltage of the lvt output sources rises from 3.3 V to 6.7 V with current; and y falls with sqrt(beta) when hot. | Output sources at L = 1.5 um instead of 0.75 um were tried (ac bench, tt): 34.0 dB of span but 1.1 MHz of bandwidth and 117 mV of common mode, so they were not kept. Left open at the time; the third edition moved ro to short nfet sinks (section Third edition: vga_core). |
 | The stability bench printed no loop at all. | ngspice does not expand `${probe}_d`, and reads `@v.xdut.v$probe[acmag]` as an index into `probe`. | Nodes named d_PROBE and l_PROBE, and `alter v.xdut.v$probe acmag = 1`. |
 
 ## Third edition: vga_ea and vga_boost
