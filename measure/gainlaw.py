@@ -25,8 +25,8 @@ def gain_law(control, gain_db):
     }
 
 
-def last_periods(time, signal, frequency, periods):
-    """Uniform resampling of the last whole periods of a record, and its time grid."""
+def whole_periods(time, signal, frequency, periods):
+    """Checked record and the start and stop of its last whole periods."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.size < 2 or time.shape != signal.shape or np.any(np.diff(time) < 0):
@@ -37,6 +37,12 @@ def last_periods(time, signal, frequency, periods):
     start = stop - periods / frequency
     if start < time[0]:
         raise ValueError("the record is shorter than the periods asked for")
+    return time, signal, start, stop
+
+
+def last_periods(time, signal, frequency, periods):
+    """Uniform resampling of the last whole periods of a record, and its time grid."""
+    time, signal, start, stop = whole_periods(time, signal, frequency, periods)
 
     # resample uniformly over whole periods
     count = 64 * periods

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from measure.gainlaw import whole_periods
+
 
 def thd_db(time, signal, frequency, periods, harmonics=9):
     """THD in dB of the last whole periods of a record, from an FFT of a uniform resampling."""
@@ -34,16 +36,7 @@ def spectrum_dbc(time, signal, frequency, periods, count=8192):
     Returns the bin frequencies and their levels. The record spans whole periods, so the tone and
     each harmonic fall on a bin and the window spreads them into their two neighbours only.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.size < 2 or time.shape != signal.shape or np.any(np.diff(time) < 0):
-        raise ValueError("the record needs rising time points, one value each")
-    if not np.all(np.isfinite(signal)):
-        raise ValueError("the record holds values that are not numbers")
-    stop = time[-1]
-    start = stop - periods / frequency
-    if start < time[0]:
-        raise ValueError("the record is shorter than the periods asked for")
+    time, signal, start, stop = whole_periods(time, signal, frequency, periods)
 
     # resample uniformly and window
     grid = start + np.arange(count) * (stop - start) / count
