@@ -103,9 +103,11 @@ Findings on the plan
    * - 10
      - A first stage at VDD/2 cannot drive a second stage whose input needs 0.35 V.
      - low
-     - The model's two-stage sweep is to couple its stages through a stated high-pass.
-     - the model's two-stage make target
-     - Not built yet (model_cascade).
+     - The model's two-stage sweep couples its stages through a stated high-pass.
+     - `make cascade` (doc/cascade.md): 10 pF in series and 1.6 MOhm to 0.35 V on each side
+     - Corner 9.95 kHz; the pair spans 72.4 to 90.9 dB over the five corners, with its upper
+       -3 dB edge at 0.81 to 1.08 MHz. Met for the model; the AGC loop on transistors still
+       needs this coupling or a level shifter (agc_loop in signoff/pending).
    * - 11
      - A start-up shown in one order hides a loop that latches when VDD comes before IREF.
      - medium

@@ -19,6 +19,8 @@ def read_values(path):
 
 
 def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
     if "min" in row:
         return f"at least {row['min']:g}"
     if "max" in row:
@@ -26,17 +28,23 @@ def limit_text(row):
     return "none"
 
 
+def margin(row, value):
+    """Distance of a value inside its nearest limit, negative outside."""
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins)
+
+
 def worst(row, records):
     numbers = [(float(record["value"]), record["where"]) for record in records]
-    if "min" in row:
-        return min(numbers)
-    return max(numbers)
+    return min(numbers, key=lambda number: (margin(row, number[0]), number[1]))
 
 
 def met(row, value):
-    if "min" in row:
-        return value >= row["min"]
-    return value <= row["max"]
+    return margin(row, value) >= 0
 
 
 def netlist_text(limits, netlist):

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.results import END, START, main, table, worst
+from measure.results import END, START, limit_text, main, met, table, worst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -18,6 +18,23 @@ def test_worst_of_a_lower_bound_in_both_orders(pairs):
 @pytest.mark.parametrize("pairs", [(("tt", 84.2), ("ff_hot", 148.5)), (("ff_hot", 148.5), ("tt", 84.2))])
 def test_worst_of_an_upper_bound_in_both_orders(pairs):
     assert worst({"max": 100}, records(*pairs)) == (148.5, "ff_hot")
+
+
+@pytest.mark.parametrize("pairs", [
+    (("tt", 1.16), ("ff_hot", 1.134), ("ss_cold", 1.208)),
+    (("ss_cold", 1.208), ("ff_hot", 1.134), ("tt", 1.16)),
+])
+def test_worst_of_a_window_is_nearest_either_limit(pairs):
+    assert worst({"min": 1.1, "max": 1.3}, records(*pairs)) == (1.134, "ff_hot")
+    assert worst({"min": 1.1, "max": 1.22}, records(*pairs)) == (1.208, "ss_cold")
+
+
+def test_a_window_is_printed_and_judged_on_both_sides():
+    row = {"min": 1.1, "max": 1.3}
+    assert limit_text(row) == "1.1 to 1.3"
+    assert met(row, 1.2)
+    assert not met(row, 1.05)
+    assert not met(row, 1.35)
 
 
 def test_table_marks_a_miss_and_a_row_with_no_value():

@@ -74,7 +74,7 @@ rows with no limit are the project's own records.
 | pm_cmfb | at least 45 | deg | 60.65 | 55.84 | ff_cold | vga_core extracted | met |
 | output_cm_mismatch | at most 50 | mV |  | 20.73 | tt sample 14 | vga_core extracted | met |
 | offset_sigma | none | mV |  | 47.38 | tt, sigma of 30 samples | vga_core extracted | recorded |
-| model_agreement | at most 1 | dB | | | | | not measured |
+| model_agreement | at most 1 | dB | 0.08491 | 0.4182 | ss_cold | vga_core extracted | met |
 | op_vov | at least 300 | mV | 343 | 338.9 | ff_hot | vga_core extracted | met |
 | op_t_f | none |  | 0.9954 | 0.9944 to 0.9961 | every corner | vga_core extracted | recorded |
 | op_i_m | none | uA | 9.814 | 9.257 to 9.985 | every corner | vga_core extracted | recorded |
@@ -99,8 +99,14 @@ rows with no limit are the project's own records.
 | op_triode_margin | at least 50 | mV | 103.9 | 56.98 | ss_cold | vga_core extracted | met |
 | op_vds_floor | at most 2 | mV | 0.002197 | 0.09735 | ss_cold | vga_core extracted | met |
 | vtoi_y | none |  | 0.7317 | 0.657 to 0.8664 | every corner | vga_core extracted | recorded |
+| vtoi_kappa | 1.1 to 1.3 |  | 1.16 | 1.134 | ff_hot | vga_core extracted | met |
+| model_slope | none | 1/V | 2.421 | 2.078 to 3.187 | every corner | vga_core extracted | recorded |
+| model_offset_ratio | none |  | 1.16 | 1.134 to 1.208 | every corner | vga_core extracted | recorded |
+| model_gain_constant | none |  | 2.178 | 1.286 to 3.71 | every corner | vga_core extracted | recorded |
+| model_pole | none | MHz | 1.584 | 1.405 to 1.76 | every corner | vga_core extracted | recorded |
+| model_input_noise | none | nV/rtHz | 46.01 | 23.68 to 79.43 | every corner | vga_core extracted | recorded |
 | startup_zero | at most 0.01 | uA | 7.627e-09 | 3.22e-06 | ff_hot | vga_core extracted | met |
-| startup | at least 0.99 |  | 1 | 1 | ss_cold | vga_core extracted | met |
+| startup | 0.99 to 1.01 |  | 1 | 1 | ss_cold | vga_core extracted | met |
 | pm_bias_servo | at least 45 | deg | 79.03 | 78.3 | ff_cold | vga_core extracted | met |
 | pm_bias_follower | at least 45 | deg | 62.92 | 58.98 | ff_cold | vga_core extracted | met |
 
@@ -278,7 +284,9 @@ CI runs .ci/run, which installs the packages it needs, prints signoff/pending an
 ## Open items
 
 signoff/pending lists every figure not met yet and every part of the specification not built
-yet, each with its reason. CI prints it with every run.
+yet, each with its reason. CI prints it with every run. The op_vds_min row (triode Vds of at
+least 20 mV at minimum gain) is out of reach after three recorded attempts (doc/attempts/), so it
+stays printed as unmet with its best figure, 13.5 mV at ff_cold.
 
 ## Documents
 

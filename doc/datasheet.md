@@ -98,7 +98,25 @@ status of each row are in the Results section of the README.
 
 <!-- electrical: written by `make datasheet` from a whole `signoff run`; do not edit by hand -->
 
-This table is filled by `make datasheet` from a whole `signoff run` of signoff/albvga.toml.
+| parameter | conditions | min | typ | max | unit | run |
+|---|---|---|---|---|---|---|
+| Maximum gain | VCTRL = VBIAS + 350 mV, 100 kHz | 20.84 | 27.64 | 35.73 | dB | vga_core extracted, five corners |
+| Minimum gain | VCTRL = VBIAS - 350 mV, 100 kHz | -15.34 | -12.22 | -9.711 | dB | vga_core extracted, five corners |
+| Gain span | VCTRL = VBIAS +- 350 mV, 100 kHz | 36.18 | 39.87 | 45.44 | dB | vga_core extracted, five corners |
+| Gain error from its best straight line | over the control range, 15 points | 0.5239 | 0.7106 | 1.386 | dB | vga_core extracted, five corners |
+| -3 dB bandwidth | maximum gain, 200 fF per side | 1.237 | 1.625 | 1.663 | MHz | vga_core extracted, five corners |
+| Input-referred noise | maximum gain, 200 kHz, source resistors excluded | 23.68 | 46.01 | 79.43 | nV/rtHz | vga_core extracted, five corners |
+| THD | maximum gain, 100 kHz, 400 mVpp differential output | -72.7 | -71.89 | -62.95 | dB | vga_core extracted, five corners |
+| THD | minimum gain, 100 kHz, 400 mVpp differential input | -44.33 | -43.26 | -42.52 | dB | vga_core extracted, five corners |
+| Output common mode from VBIAS | 9 control levels, and a 400 mVpp tone at maximum gain | 1.633 | 2.006 | 2.583 | mV | vga_core extracted, five corners |
+| Supply power | worst over 9 control levels |  | 0.6212 |  | mW | vga_core extracted, tt |
+| Output common mode from VBIAS, mismatch | both ends of the control range | 0.3504 |  | 20.73 | mV | vga_core extracted, 30 samples at tt |
+| Differential output offset, sigma | maximum gain, untrimmed |  | 47.38 |  | mV | vga_core extracted, sigma of 30 samples at tt |
+| Gain span, mismatch | VCTRL = VBIAS +- 350 mV | 38.25 |  | 41.43 | dB | vga_core extracted, 30 samples at tt |
+| Minimum gain, sigma | VCTRL = VBIAS - 350 mV |  | 1.287 |  | dB | vga_core extracted, sigma of 30 samples at tt |
+| Maximum gain, sigma | VCTRL = VBIAS + 350 mV |  | 1.597 |  | dB | vga_core extracted, sigma of 30 samples at tt |
+| Common-mode loop gain | lowest frequency, worst of VCTRL minimum, mid and maximum | 63.42 | 69.2 | 70.74 | dB | vga_core extracted, five corners |
+| Phase margin, lowest loop | every loop, worst of VCTRL minimum, mid and maximum | 55.84 | 60.65 | 63.32 | deg | vga_core extracted, five corners |
 
 <!-- end of electrical -->
 
@@ -161,7 +179,24 @@ control points, at most 1 dB at every corner.
 
 <!-- model: written by `make datasheet` from a whole `signoff run`; do not edit by hand -->
 
-This table is filled by `make datasheet` from a whole `signoff run` of signoff/albvga.toml.
+| parameter | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| a | 1/V | 2.421 | 2.841 | 2.078 | 3.187 | 2.237 |
+| kappa |  | 1.16 | 1.208 | 1.142 | 1.182 | 1.134 |
+| inversion_n |  | 4.018 | 3.878 | 4.924 | 2.697 | 3.849 |
+| inversion_p |  | 2.046 | 2.337 | 2.412 | 1.439 | 1.719 |
+| generator_residual_db | dB | 0.02737 | 0.1671 | 0.01369 | 0.1846 | 0.03461 |
+| b |  | 2.178 | 3.71 | 2.396 | 2.19 | 1.286 |
+| gm_compression |  | 0.04797 | 0.06013 | 0.05188 | 0.04488 | 0.04143 |
+| ro_exponent |  | 0.9473 | 0.9517 | 0.9405 | 0.95 | 0.9426 |
+| pole | MHz | 1.584 | 1.437 | 1.405 | 1.76 | 1.44 |
+| pole_exponent |  | -0.02006 | 0.09615 | -0.03613 | 0.03982 | 0.02352 |
+| input_noise | nV/rtHz | 46.01 | 23.68 | 57.14 | 32.7 | 79.43 |
+| swing | V | 1.219 | 1.104 | 1.115 | 1.288 | 1.204 |
+| vdd | V | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
+| gain_error_db (model_agreement) | dB | 0.08491 | 0.4182 | 0.07037 | 0.1577 | 0.0667 |
+
+Fitted by the model bench of the same run at each corner, vga_core extracted.
 
 <!-- end of model -->
 
@@ -182,17 +217,17 @@ span, the bandwidth and the power of the run and the drawn area.
 
 | quantity | Yang and Wang, Tables 2 and 3 | albvga, tt | albvga, every corner |
 |---|---|---|---|
-| Gain (dB) | -3 to 45 |  |  |
-| Tunable gain (dB) | 48 |  |  |
-| Minimum bandwidth (MHz) | 3, unloaded, simulated |  |  |
-| THD (dB) | -42 |  |  |
-| Noise | 2.5 uV/rtHz |  |  |
-| Power (mW) | 0.433 to 0.549, simulated over the gain range |  |  |
-| Supply (V) | 1.8 |  |  |
-| Area (mm2) | 0.0045, core |  |  |
-| FOM, Eq. (26) (dB MHz / (mW mm2)) | 58,288 |  |  |
+| Gain (dB) | -3 to 45 | -12.2 to 27.6 | minimum -15.3 to -9.7, maximum 20.8 to 35.7 |
+| Tunable gain (dB) | 48 | 39.9 | 36.2 to 45.4 |
+| Minimum bandwidth (MHz) | 3, unloaded, simulated | 1.63, 200 fF per side | 1.24 to 1.66 |
+| THD (dB) | -42 | -71.9 at maximum gain, -43.3 at minimum gain | -72.7 to -63.0 at maximum gain, -44.3 to -42.5 at minimum gain |
+| Noise | 2.5 uV/rtHz | 46.0 nV/rtHz at 200 kHz, input-referred | 23.7 to 79.4 nV/rtHz |
+| Power (mW) | 0.433 to 0.549, simulated over the gain range | 0.621, worst over the control range |  |
+| Supply (V) | 1.8 | 1.8 | 1.62 to 1.98 |
+| Area (mm2) | 0.0045, core | 0.0854, vga_core alone |  |
+| FOM, Eq. (26) (dB MHz / (mW mm2)) | 58,288 | 1,222 |  |
 
-albvga's columns are filled by `make datasheet` from a whole `signoff run` of signoff/albvga.toml and signoff/vga_core.toml.
+albvga's columns are from the same run (vga_core extracted, five corners), with the area of vga_core from `signoff run` of its own configuration.
 
 <!-- end of comparison -->
 

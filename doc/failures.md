@@ -107,7 +107,8 @@ The cause is the same in all three. Vds at maximum gain cannot rise much above 1
 still grows with sqrt(beta) when cold, so I_C2 spans 9 to 14 times over the control range at the
 cold corners. A larger floor term on the I_C2 side alone bends the law in dB. Holding y over
 temperature needs a generator whose unit currents scale as V/R, which is not built. The row stays
-in signoff/pending with the figures of attempt 3.
+in signoff/pending with the figures of attempt 3. Each attempt has its own record in doc/attempts/
+(op_vds_min_1.md to op_vds_min_3.md), which the row's out_of_reach names.
 
 ## Stage model
 
