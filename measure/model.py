@@ -273,8 +273,8 @@ def main():
     error, worst = gain_error_db(model_db, blocks["gain_db"])
     print(f"largest error at VCTRL - VBIAS = {blocks['control'][worst] * 1000:+.1f} mV")
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
-        json.dump({"corner": corner, "vdd": vdd, **{key: float(value) for key, value in parameters.items()}},
-                  handle, indent=1)
+        json.dump({"written_by": "the model bench, measure/model.py", "corner": corner, "vdd": vdd,
+                   **{key: float(value) for key, value in parameters.items()}}, handle, indent=1)
 
     print(f"gain_error_db = {error:.6g}")
     for name in ("a", "kappa", "b", "inversion_n", "inversion_p", "gm_compression", "ro_exponent",
