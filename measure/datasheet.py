@@ -231,19 +231,23 @@ def electrical_table(limits, values, corners):
     return lines
 
 
+def read_json(path, writer):
+    """One JSON file of a run, or an error that names the file and what writes it."""
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}; {writer}") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not valid JSON: {error}") from None
+
+
 # model parameters at each corner
 def read_parameters(folder, corners):
     parameters = {}
     for corner in corners:
         path = os.path.join(folder, "spec", "model", corner, "model_parameters.json")
-        try:
-            with open(path) as handle:
-                found = json.load(handle)
-        except OSError as error:
-            raise DatasheetError(f"cannot read {path}: {error.strerror}; the model bench writes it "
-                                 "in a whole `signoff run`") from None
-        except json.JSONDecodeError as error:
-            raise DatasheetError(f"{path} is not valid JSON: {error}") from None
+        found = read_json(path, "the model bench writes it in a whole `signoff run`")
         if not isinstance(found, dict):
             raise DatasheetError(f"{path} does not hold one set of parameters")
         if found.get("corner") != corner:
@@ -274,14 +278,7 @@ def model_table(limits, values, parameters, corners):
 # comparison with the reference design
 def read_area(folder, cell_name):
     path = os.path.join(folder, cell_name, "report.json")
-    try:
-        with open(path) as handle:
-            report = json.load(handle)
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}; `signoff run signoff/{cell_name}.toml` "
-                             "writes it") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path} is not valid JSON: {error}") from None
+    report = read_json(path, f"`signoff run signoff/{cell_name}.toml` writes it")
     area = report.get("figures", {}).get(f"{cell_name}.area_um2") if isinstance(report, dict) else None
     if isinstance(area, bool) or not isinstance(area, (int, float)) or not area > 0:
         raise DatasheetError(f"{path} has no figure {cell_name}.area_um2")
