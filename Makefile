@@ -24,8 +24,15 @@ $(VENV)/ready: requirements.txt
 # vga_core drawn from the kit's device generators
 layout: build/layout/vga_core.gds
 
-build/layout/vga_core.gds: layout/vga_core.tcl cells/vga_core.spice
-	$(MAGIC) layout/vga_core.tcl
+# Magic prints every generated cell's box, so its output goes to a log and only the script's own
+# lines and Magic's errors reach the terminal
+build/layout/%.gds: layout/%.tcl cells/%.spice
+	@mkdir -p build/layout
+	@echo "magic: drawing $*, log in build/layout/$*.log"
+	@$(MAGIC) $< > build/layout/$*.log 2>&1; status=$$?; \
+	  grep -E '^$*\.tcl:|Error' build/layout/$*.log; \
+	  echo "magic: $* exited with $$status, $$(grep -c 'Generating output' build/layout/$*.log) cells written"; \
+	  exit $$status
 
 # picture of the drawn core, with the klayout module of the kit's Python
 layout-plot: layout

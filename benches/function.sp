@@ -8,9 +8,15 @@ albvga whole circuit from power-up
 
 * supply and references with real edges
 VDD vdd 0 pwl(0 0 10u {vdd})
-IREF vdd iref pwl(0 0 {late} 0 {late + 10u} 10u)
 VBIAS vbias 0 pwl(0 0 {late} 0 {late + 10u} {vdd / 2})
-VCTRL vctrl vbias pwl(0 -0.35 150u -0.35 151u 0 250u 0 251u 0.35)
+VCTRL vctrl 0 pwl(0 0 {late} 0 {late + 10u} {vdd / 2 - 0.35} 150u {vdd / 2 - 0.35}
++ 151u {vdd / 2} 250u {vdd / 2} 251u {vdd / 2 + 0.35})
+
+* IREF from a PMOS mirror, so the pin never rises above VDD while the supply ramps
+* L = 8 um holds the copy near 10 uA over the 0.3 V of Vsd between diode and output
+IREF_SET pref 0 pwl(0 0 {late} 0 {late + 10u} 10u)
+XMREF pref pref vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMOUT iref pref vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * 100 kHz tone through the mixer stand-in
 VCM cm 0 pwl(0 0 {late} 0 {late + 10u} 0.35)
