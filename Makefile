@@ -67,7 +67,7 @@ sweeps: venv layout
 plots: venv layout
 	$(PYTHON) -m measure.plots doc/plots
 
-# each block's shortest bench at the crossings, outside CI
+# each block's shortest bench and the binding-row benches at the crossings
 crossings: venv layout
 	$(PYTHON) -m measure.crossings doc/crossings.md
 

@@ -23,6 +23,10 @@ BLOCKS = (
     ("vga_ea, vga_boost", "amplifiers"),
     ("vga_core", "cm"),
     ("start-up", "startup"),
+    ("whole circuit", "ac"),
+    ("whole circuit", "bw"),
+    ("whole circuit", "noise"),
+    ("whole circuit", "thd"),
 )
 
 
@@ -36,9 +40,11 @@ def main(arguments):
         "Written by `make crossings` (measure/crossings.py) from fresh `signoff sim` runs of",
         f"{CONFIG}, which adds the corners below to the five of signoff/albvga.toml. The whole",
         "circuit is simulated with vga_core from the extraction of its drawn layout and the other",
-        "blocks as schematics (signoff's rows say \"schematic\" for such a run), and each block's",
-        "shortest bench is run once at each crossing. The amplifiers bench runs its 30 mismatch",
-        "samples there too. CI does not run these corners.",
+        "blocks as schematics (signoff's rows say \"schematic\" for such a run). Each block's",
+        "shortest bench and the benches of the specification's binding rows (ac, bw, noise, thd and",
+        "cm) are run once at each crossing, and the amplifiers bench runs its 30 mismatch samples",
+        "there too. CI judges the binding rows, the overdrive and the loops at these corners through",
+        "signoff/albvga_crossings.toml.",
         "",
         "| corner | conditions |",
         "|---|---|",
