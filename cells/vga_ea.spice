@@ -45,7 +45,8 @@ XNN VNC VNC VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=8 ad=0.87 as=0.87 pd=6.58 ps=6
 
 * PMOS reference, cascoded like the branches
 XPR PR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* one source unit; the diode is taken at the cascode's drain, so PR sits at X1 and X2
+* one source unit; the diode is taken at the cascode's drain, so PR sits near X1 and X2 (70 mV
+* above them at tt, since XCR carries four times the current of XC1 or XC2)
 XCR PB VPC PR VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascode unit
 

@@ -239,7 +239,7 @@ XMSC6 nsum dcn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16
 XMSC7 nsum dcn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSC8 nsum dcn VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSD1 nsum nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* nine units take I0 + I_N; L = 8 um for copy accuracy, W/L = 1.5 for low Vdsat at the IC2 copies
+* nine units take 2 I0 + I_N; L = 8 um for copy accuracy, W/L = 1.5 for low Vdsat at the IC2 copies
 XMSD2 nsum nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMSD3 nsum nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMSD4 nsum nsum VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
