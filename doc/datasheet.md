@@ -247,6 +247,6 @@ named.
 | NMOS sinks at the fold drains remove the DC of the triode current. Their reference is the replica's own fold current (same V3, same S, same Vds), and a fixed I_M of 10 uA a side stays in the signal diodes that feed MO2. | The triode current's DC rises with I_C2 over the control range and must not reach the output stage. A tail copy at another Vsd removes a few percent too much and starves I_M, while the replica's fold current carries the same channel-length error as the main pair. | I_M 9.26 uA (ss_cold) to 9.98 uA (ff_hot), op bench. |
 | Two amplifier cells replace one. vga_ea is a precise, slow folded-cascode amplifier for the replica loops, and vga_boost is a fast folded-cascode drain boost without an output mirror. | One cell served both the slow replica loops and the fast boosts. Its input offset sigma was 3.7 to 4.4 mV against the 1 mV that the Vds budget needs, and the gain at VCTRL minimum spread from -1.7 to -13.1 dB over 30 samples. The boost's output mirror gave 29 percent of the noise power at ff_hot. These figures are from the first whole circuit's signoff run on the schematic, a diagnostic deck under `signoff sim --samples 30` and a .noise run at ff_hot. | Input offset sigma 0.38 to 0.46 mV for the four amplifiers, amplifiers bench, 30 samples at tt. |
 | The common-mode amplifier, a degenerated differential-difference pair whose gates sit on VOUTP, VOUTN and VBIAS, drives all of the output sink MO1 through a 1:4 mirror into a node with 6 pF to VSS, the loop's dominant pole. Nothing is trimmed at tt. | The second edition split MO1 into a fed-forward part trimmed at tt and a small part that the common-mode amplifier drove, which left too little loop gain at minimum gain. The output common mode was then 54 to 66 mV off at the four outer corners (the first whole circuit's signoff run). | Common-mode loop gain 63.4 dB (ff_hot) to 70.7 dB (ff_cold) and phase margin 55.8 to 63.3 deg, stability bench. Output common mode 1.6 to 2.6 mV off, cm bench. |
-| The generator's floor terms are 0.25 for I_C2 and 0.15 for I_C1, in place of the reference design's 0.125 for both. | A larger floor raises I_C2 at minimum gain, and with it the triode Vds, against which the amplifier offsets move the minimum gain. Raising both floors to 0.25 bent the law past the 1.5 dB linearity limit (1.82 dB at ss_cold), so the I_C1 side stays at 0.15. | Triode Vds at minimum gain 7.5 to 14.8 mV with 0.125, and 13.5 to 22.7 mV with 0.25 and 0.15, op bench on the schematic at the five corners. It is still under the 20 mV of the op_vds_min row, which stays open after three recorded attempts. |
+| The generator's floor terms are 0.25 for I_C2 and 0.15 for I_C1, in place of the reference design's 0.125 for both. | A larger floor raises I_C2 at minimum gain, and with it the triode Vds, against which the amplifier offsets move the minimum gain. Raising both floors to 0.25 bent the law past the 1.5 dB linearity limit (1.82 dB at ss_cold), so the I_C1 side stays at 0.15. | Triode Vds at minimum gain 7.5 to 14.8 mV with 0.125 (op bench on the schematic at the five corners), and 13.5 to 22.7 mV with 0.25 and 0.15 (op bench at the five corners in the whole signoff run with vga_core extracted, the README's results table at a5de90a). It is still under the 20 mV of the op_vds_min row, which stays open after three recorded attempts. |
 | The triode pair, the replica device, the fold devices and the long copies of I_C1 are pfet_01v8_lvt, each pair device in its own n-well tied to its source. The input pair uses L = 2 um and the generator's square-law pairs L = 12 um. ro is set by the nfet sinks MO1 at L = 0.15 um. | The threshold of pfet_01v8 left the generator's diodes too low for their copies. Long channels keep square-law behaviour. The Early voltage of lvt output sources rises with current, so their ro followed 1 / I_C1 poorly, while the short nfet's Early voltage stays nearly constant over the control range. | Gain span 36.2 dB (ff_hot) to 45.4 dB (ss_cold), ac bench. Power 0.621 mW at tt, power bench. |
 | The inputs sit at 0.35 V of common mode. | The triode pair's source sits at the input common mode plus \|Vth\| plus the overdrive, and the tail above it needs room under VDD at ss_cold. | Every bench feeds the input at 0.35 V. |

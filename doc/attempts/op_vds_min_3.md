@@ -11,7 +11,9 @@ gain stays as in attempt 2 while the law in dB stays within its linearity limit.
 | tt | 17.6 mV |
 | ss_hot | 22.7 mV |
 
-Run: op and ac benches on the schematic at the five corners, confirmed by the op bench of the
-whole signoff run with vga_core extracted. The span is 36.2 to 45.5 dB, the best-line error 0.52
-to 1.39 dB and the maximum gain at least 20.9 dB. This design is kept, and the row stays open.
+Run: op and ac benches on the schematic at the five corners, confirmed by the op and ac benches
+of the whole signoff run of signoff/albvga.toml with vga_core extracted, whose figures the
+README's results table gave at a5de90a. In that run the span is 36.18 to 45.44 dB, the best-line
+error at most 1.386 dB and the maximum gain at least 20.84 dB. This design is kept, and the row
+stays open.
 Holding y over temperature needs a generator whose unit currents scale as V/R, which is not built.
