@@ -135,11 +135,22 @@ a comparison with the reference design, and what changed in the port to SKY130.
 
 ## Getting started
 
-You need the SKY130 PDK under $PDK_ROOT (sky130A), ngspice 45, OpenVAF, Magic, netgen, Python 3
-with venv, GNU make, and the sign-off tool `signoff`, which this project needs and does not contain.
-Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that
-everything that failed is on the pending list (signoff/pending). The Python packages of the
-measurements (requirements.txt) are installed by make into build/venv on first use.
+You need the tools below. The sign-off tool `signoff` is one of them: this project needs it and
+does not contain it. Only a run whose last line is SIGNOFF PASS is signed off. A last line of
+SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
+
+| tool | where it comes from | version used here | how CI gets it |
+|---|---|---|---|
+| SKY130 PDK (sky130A) | the machine image, under $PDK_ROOT | as installed in /opt/pdk | already on the machine; .ci/run stops when $PDK_ROOT/sky130A is missing |
+| ngspice | the machine image | 45, with KLU | already on the machine; .ci/run stops when it is not on PATH |
+| OpenVAF | the machine image | OpenVAF-reloaded (it prints no version number) | as ngspice |
+| Magic | the machine image | 8.3.629 | as ngspice |
+| netgen | the machine image | 1.5.321 | as ngspice |
+| signoff | the machine image | 1.6c | as ngspice |
+| GNU make | Debian package make | 4.4.1 | `apt-get install make` in .ci/run |
+| Python 3 with venv | the machine image | 3.11.7 | already on the machine |
+| numpy, scipy, pytest, matplotlib | PyPI, through requirements.txt | 2.4.6, 1.17.1, 9.2.0, 3.11.2 | `make venv` installs them into build/venv on first use |
+| klayout Python module | the machine image's $PYTHON_EXE | 0.30.12 | not needed: only `make layout-plot` uses it, and CI does not run it |
 
 From a fresh clone:
 
