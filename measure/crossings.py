@@ -27,6 +27,7 @@ BLOCKS = (
     ("whole circuit", "bw"),
     ("whole circuit", "noise"),
     ("whole circuit", "thd"),
+    ("every loop", "stability"),
 )
 
 
@@ -41,8 +42,8 @@ def main(arguments):
         f"{CONFIG}, which adds the corners below to the five of signoff/albvga.toml. The whole",
         "circuit is simulated with vga_core from the extraction of its drawn layout and the other",
         "blocks as schematics (signoff's rows say \"schematic\" for such a run). Each block's",
-        "shortest bench and the benches of the specification's binding rows (ac, bw, noise, thd and",
-        "cm) are run once at each crossing, and the amplifiers bench runs its 30 mismatch samples",
+        "shortest bench, the benches of the specification's binding rows (ac, bw, noise, thd and cm)",
+        "and the stability bench are run once at each crossing, and the amplifiers bench runs its 30 mismatch samples",
         "there too. CI judges the binding rows, the overdrive and the loops at these corners through",
         "signoff/albvga_crossings.toml.",
         "",
