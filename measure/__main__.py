@@ -11,6 +11,8 @@ from measure.generator import FLOOR_C1, FLOOR_C2, end_y, fit_y
 from measure.loopgain import low_frequency_gain_db, phase_margin, tian_loop_gain
 from measure.noisedevices import block_shares, largest, read_contributions
 from measure.offsets import AMPLIFIERS, amplifier_offsets
+from measure.operating import check_operating_points, report_fallbacks
+from measure.ports import input_impedance, output_impedance, parallel_rc
 from measure.rawfile import RawFileError, read_raw
 from measure.showtable import instance, read_show, saturation_margins
 from measure.startup import settle_time
@@ -47,13 +49,20 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def settled_operating_points(name, labels):
+    """Check the replica and boost nodes of each analysis' operating point, and note any fallback."""
+    check_operating_points(plots_of(name, len(labels)), labels)
+    report_fallbacks(run_folder())
+
+
 # gain law over the control range
 def bench_ac():
     plots = plots_of("ac.raw", 15)
     control = [scalar(plot, "vctrl_dc") for plot in plots]
+    settled_operating_points("ac_op.raw", [f"VCTRL {level * 1000:+.0f} mV from VBIAS" for level in control])
     gain_db = [20 * np.log10(differential_gain(plot)[0]) for plot in plots]
     for level, gain in zip(control, gain_db):
-        print(f"gain at VCTRL - VBIAS = {level * 1000:+.0f} mV: {gain:.2f} dB")
+        print(f"gain at VCTRL {level * 1000:+.0f} mV from VBIAS: {gain:.2f} dB")
     figures = gain_law(control, gain_db)
     for name in ("span_db", "gain_max_db", "gain_min_db", "lin_err_db", "slope_db_per_v"):
         show(name, figures[name])
@@ -61,23 +70,25 @@ def bench_ac():
 
 # bandwidth at maximum gain
 def bench_bw():
-    plot = plots_of("bw.raw")[0]
+    plot = plots_of("bw.raw", 1)[0]
+    settled_operating_points("bw_op.raw", ["maximum gain"])
     frequency = np.real(plot["frequency"])
     response = (plot["v(voutp)"] - plot["v(voutn)"]) / (plot["v(inp_s)"] - plot["v(inn_s)"])
-    show("gain_lf_db", 20 * np.log10(np.abs(response[0])))
+    print(f"gain at 10 kHz: {20 * np.log10(np.abs(response[0])):.2f} dB")
     show("bw_mhz", bandwidth(frequency, response) / 1e6)
 
 
 # input-referred noise at 200 kHz
 def bench_noise():
-    plot = plots_of("noise.raw")[0]
+    plot = plots_of("noise.raw", 1)[0]
+    settled_operating_points("noise_op.raw", ["maximum gain"])
     frequency = np.real(plot["frequency"])
     if not frequency[0] <= 200e3 <= frequency[-1]:
         raise ValueError("the noise sweep does not cover 200 kHz")
     density = np.abs(plot["inoise_spectrum"])
     show("vn_in_nv", float(np.interp(200e3, frequency, density)) * 1e9)
     output = np.abs(plot["onoise_spectrum"])
-    show("vn_out_nv", float(np.interp(200e3, frequency, output)) * 1e9)
+    print(f"output noise at 200 kHz: {float(np.interp(200e3, frequency, output)) * 1e9:.1f} nV/rtHz")
     report_noise_devices(os.path.join(run_folder(), "noise_devices.txt"),
                          float(np.interp(200e3, frequency, density)))
 
@@ -104,8 +115,8 @@ def bench_thd():
     for plot, name in zip(plots, ("thd_max_gain_db", "thd_min_gain_db")):
         time = np.real(plot["time"])
         output = np.real(plot["v(voutp)"] - plot["v(voutn)"])
-        show(name.replace("thd_", "vout_pp_").replace("_db", "_mv"),
-             2 * tone_amplitude(time, output, 100e3, 5) * 1000)
+        label = name[len("thd_"):-len("_db")].replace("_", " ")
+        print(f"output swing at {label}: {2 * tone_amplitude(time, output, 100e3, 5) * 1000:.1f} mVpp")
         show(name, thd_db(time, output, 100e3, 5))
 
 
@@ -121,29 +132,31 @@ def common_mode_error(plot):
 
 def bench_cm():
     errors = [common_mode_error(plot) for plot in plots_of("cm.raw", 9)]
-    show("cm_dc_mv", worst_distance(errors, 0.0) * 1000)
-    show("cm_low_mv", worst_low(errors) * 1000)
-    show("cm_high_mv", worst_high(errors) * 1000)
+    print(f"common mode off VBIAS over the control range: {worst_low(errors) * 1000:+.2f} to "
+          f"{worst_high(errors) * 1000:+.2f} mV")
 
     # repeat at maximum gain under a 400 mVpp output tone
     tone = plots_of("cm_tone.raw", 1)[0]
     time = np.real(tone["time"])
     swing = 2 * tone_amplitude(time, np.real(tone["v(voutp)"] - tone["v(voutn)"]), 100e3, 5)
-    show("vout_pp_tone_mv", swing * 1000)
+    print(f"output swing under the tone: {swing * 1000:.1f} mVpp")
     if not 0.3 <= swing <= 0.5:
         raise ValueError(f"the tone at maximum gain swings {swing * 1000:.0f} mVpp, not about 400 mVpp")
     common = np.real((tone["v(voutp)"] + tone["v(voutn)"]) / 2 - tone["v(vbias)"])
-    tone_error = periodic_mean(time, common, 100e3, 5)
-    show("cm_tone_mv", tone_error * 1000)
+    errors.append(periodic_mean(time, common, 100e3, 5))
+    print(f"common mode off VBIAS under the tone: {errors[-1] * 1000:+.2f} mV")
 
-    show("cm_err_mv", worst_distance(errors + [tone_error], 0.0) * 1000)
+    # signed ends, then the distance that the row judges
+    show("cm_low_mv", worst_low(errors) * 1000)
+    show("cm_high_mv", worst_high(errors) * 1000)
+    show("cm_err_mv", worst_distance(errors, 0.0) * 1000)
 
 
 # supply power over the control range
 def bench_power():
     powers = [settled_mean(plot, -plot["i(vdd)"] * plot["v(vdd)"]) for plot in plots_of("power.raw", 9)]
     show("power_mw", worst_high(powers) * 1000)
-    show("power_min_mw", worst_low(powers) * 1000)
+    print(f"lowest power over the control range: {worst_low(powers) * 1000:.4f} mW")
 
 
 # offset, common mode and gain of one mismatch sample
@@ -151,13 +164,52 @@ def bench_offset():
     settled = plots_of("offset_dc.raw", 2)
     errors = [common_mode_error(plot) for plot in settled]
     show("cm_err_mv", worst_distance(errors, 0.0) * 1000)
-    show("vos_out_mv", settled_mean(settled[1], settled[1]["v(voutp)"] - settled[1]["v(voutn)"]) * 1000)
+    offset = settled_mean(settled[1], settled[1]["v(voutp)"] - settled[1]["v(voutn)"])
+    show("vos_out_mv", offset * 1000)
 
     plots = plots_of("offset_ac.raw", 3)
+    settled_operating_points("offset_op.raw", ["VCTRL minimum", "VCTRL mid", "VCTRL maximum"])
     gains = [20 * np.log10(differential_gain(plot)[0]) for plot in plots]
-    for gain, name in zip(gains, ("gain_min_db", "gain_mid_db", "gain_max_db")):
-        show(name, gain)
+    print(f"gain at VCTRL mid: {gains[1]:.2f} dB")
+    show("gain_min_db", gains[0])
+    show("gain_max_db", gains[2])
     show("span_db", gains[2] - gains[0])
+
+    # output offset at maximum gain, referred to the input through the gain there
+    show("vos_in_mv", offset / 10 ** (gains[2] / 20) * 1000)
+
+
+# differential input and output impedance at three control levels
+def bench_ports():
+    inputs = plots_of("ports_in.raw", 3)
+    outputs = plots_of("ports_out.raw", 3)
+    labels = ("minimum", "mid", "maximum")
+    settled_operating_points("ports_op.raw", [f"{kind} at VCTRL {label}" for label in labels
+                                              for kind in ("input drive", "output drive")])
+    figures = {}
+    for label, level, record, output in zip(labels, (-0.35, 0.0, 0.35), inputs, outputs):
+        for plot in (record, output):
+            if abs(scalar(plot, "vctrl_dc") - level) > 1e-6:
+                raise RawFileError(f"a ports record holds VCTRL - VBIAS = {scalar(plot, 'vctrl_dc'):g} V "
+                                   f"where {level:g} V belongs")
+        frequency = np.real(record["frequency"])
+        if not np.allclose(frequency, (10e3, 100e3)) or not np.allclose(np.real(output["frequency"]), frequency):
+            raise RawFileError("a ports record is not at 10 kHz and 100 kHz")
+        resistance_in, capacitance_in = parallel_rc(
+            input_impedance(record["v(inp_s)"], record["v(inn_s)"], record["v(vinp)"], record["v(vinn)"]), frequency)
+        resistance_out, capacitance_out = parallel_rc(output_impedance(output["v(voutp)"], output["v(voutn)"]),
+                                                      frequency)
+        for index, hertz in enumerate(("10 kHz", "100 kHz")):
+            print(f"VCTRL {label}, {hertz}: input {resistance_in[index] / 1e3:.1f} kOhm and "
+                  f"{capacitance_in[index] * 1e12:.3f} pF, output {resistance_out[index] / 1e3:.1f} kOhm and "
+                  f"{capacitance_out[index] * 1e12:.3f} pF, differential")
+        figures[label] = (resistance_in[0], capacitance_in[1], resistance_out[0])
+
+    # resistances at 10 kHz, capacitance at 100 kHz where its current is ten times larger
+    show("rin_kohm", worst_low([value[0] for value in figures.values()]) / 1e3)
+    show("cin_pf", worst_high([value[1] for value in figures.values()]) * 1e12)
+    show("rout_max_gain_kohm", figures["maximum"][2] / 1e3)
+    show("rout_min_gain_kohm", figures["minimum"][2] / 1e3)
 
 
 # input offsets of the four amplifiers, each held node against its reference
@@ -238,7 +290,7 @@ def bench_function():
             print(f"order {order}, VCTRL {label}: gain {gain:.2f} dB")
             gains.append(gain)
         spans.append(max(gains) - min(gains))
-        show(f"span_order{order}_db", spans[-1])
+        print(f"order {order}: span {spans[-1]:.2f} dB")
     show("span_db", worst_low(spans))
 
 
@@ -377,6 +429,7 @@ BENCHES = {
     "cm": bench_cm,
     "power": bench_power,
     "offset": bench_offset,
+    "ports": bench_ports,
     "amplifiers": bench_amplifiers,
     "stability": bench_stability,
     "boost_tail": bench_boost_tail,

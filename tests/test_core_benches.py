@@ -27,6 +27,23 @@ def write_raw(path, plots):
                     handle.write(f" {point}\t{text}\n" if index == 0 else f"\t{text}\n")
 
 
+OPERATING_POINT_NODES = ("v(xdut.s_r)", "v(xdut.s_ref)", "v(xdut.d_r)", "v(xdut.v_t)", "v(xdut.dp)", "v(xdut.dn)")
+
+
+def write_operating_points(path, count, plotname="AC Operating Point", errors=(0.0, 0.0, 0.0, 0.0)):
+    """Operating-point records whose held nodes sit the given errors off their references."""
+    s_ref, v_t = 1.3, 1.15
+    values = (s_ref + errors[0], s_ref, v_t + errors[1], v_t, v_t + errors[2], v_t + errors[3])
+    for _ in range(count):
+        write_raw(path, [(plotname, {name: np.array([value]) for name, value in zip(OPERATING_POINT_NODES, values)})])
+
+
+def write_log(folder, fallbacks=0):
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    lines += ["Note: Transient op started", "Note: Transient op finished successfully"] * fallbacks
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
 def uneven_time(stop):
     # dense where the simulator would step finely, sparse elsewhere
     coarse = np.linspace(0, stop, 2001)
@@ -35,8 +52,12 @@ def uneven_time(stop):
 
 
 def figures(capsys):
+    return figures_of(capsys.readouterr().out)
+
+
+def figures_of(text):
     values = {}
-    for line in capsys.readouterr().out.splitlines():
+    for line in text.splitlines():
         name, separator, value = line.partition(" = ")
         if separator:
             values[name] = float(value)
@@ -106,10 +127,11 @@ def test_cm_bench_prints_the_worse_condition(tmp_path, monkeypatch, capsys, dc_e
     cm_case(tmp_path, dc_errors, tone_error)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["cm"]) == 0
-    values = figures(capsys)
+    output = capsys.readouterr().out
+    values = figures_of(output)
     assert values["cm_err_mv"] == pytest.approx(expected, abs=0.2)
-    assert values["cm_tone_mv"] == pytest.approx(tone_error * 1000, abs=0.2)
-    assert values["vout_pp_tone_mv"] == pytest.approx(400, abs=1)
+    assert f"common mode off VBIAS under the tone: {tone_error * 1000:+.2f} mV" in output
+    assert "output swing under the tone: 400.0 mVpp" in output
 
 
 def test_cm_bench_refuses_a_tone_of_the_wrong_size(tmp_path, monkeypatch, capsys):
@@ -167,6 +189,8 @@ def offset_case(folder, gains):
             "frequency": np.array([100e3 + 0j]), "v(voutp)": np.array([gain / 2 + 0j]),
             "v(voutn)": np.array([-gain / 2 + 0j]), "v(inp_s)": np.array([0.5 + 0j]),
             "v(inn_s)": np.array([-0.5 + 0j])})])
+    write_operating_points(folder / "offset_op.raw", 3)
+    write_log(folder)
 
 
 def test_offset_bench_prints_span_and_offset(tmp_path, monkeypatch, capsys):

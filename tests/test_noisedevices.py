@@ -7,6 +7,7 @@ import pytest
 from measure.__main__ import main
 from measure.noisedevices import block_shares, device_name, largest, read_contributions
 from measure.rawfile import RawFileError
+from test_core_benches import write_log, write_operating_points
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -99,6 +100,8 @@ def write_noise_sweep(path, density):
     for index, value in enumerate(frequency):
         lines += [f" {index}\t{value:.12e}", f"\t{density:.12e}", f"\t{10 * density:.12e}"]
     path.write_text("\n".join(lines) + "\n")
+    write_operating_points(path.parent / "noise_op.raw", 1, plotname="NOISE Operating Point")
+    write_log(path.parent)
 
 
 def test_noise_bench_prints_the_list(monkeypatch, tmp_path, capsys):
