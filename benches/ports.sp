@@ -21,7 +21,7 @@ foreach level -0.35 0 0.35
   alter vinn acmag = -0.5
   alter izp acmag = 0
   alter izn acmag = 0
-  ac lin 2 10k 100k
+  ac dec 1 10k 100k
   let vctrl_dc = $level
   write ports_in.raw vctrl_dc v(inp_s) v(inn_s) v(vinp) v(vinn)
   setplot previous
@@ -32,7 +32,7 @@ foreach level -0.35 0 0.35
   alter vinn acmag = 0
   alter izp acmag = 0.5
   alter izn acmag = -0.5
-  ac lin 2 10k 100k
+  ac dec 1 10k 100k
   let vctrl_dc = $level
   write ports_out.raw vctrl_dc v(voutp) v(voutn)
   setplot previous

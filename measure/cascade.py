@@ -14,7 +14,7 @@ import numpy as np
 from measure.gainlaw import gain_law
 from measure.generator import FLOOR_C1, FLOOR_C2
 from measure.model import LOG_PROBLEMS, SOURCE, model_card, response
-from measure.modelfit import model_gain_db
+from measure.modelfit import input_divider, model_gain_db, stage_response
 from measure.rawfile import RawFileError, read_raw
 from measure.runs import CORNERS, run_bench
 
@@ -27,13 +27,14 @@ COUPLING_CAPACITANCE = 10e-12
 BIAS_RESISTANCE = 1.6e6
 SWEEP_START = 10.0
 SWEEP_STOP = 1e9
-WORKERS = 3
+WORKERS = 2
 
 # law tolerance of the compiled pair, as in the model bench
 LAW_TOLERANCE_DB = 0.01
 
 FITTED = ("a", "kappa", "inversion_n", "inversion_p", "b", "gm_compression", "ro_exponent",
-          "pole", "pole_exponent", "input_noise", "swing")
+          "pole", "pole_exponent", "input_noise", "swing", "input_resistance", "input_capacitance",
+          "output_resistance")
 
 PRINTING = threading.Lock()
 
@@ -110,9 +111,31 @@ def highpass_db(frequency, corner):
     return 20 * np.log10(ratio) - 10 * np.log10(1 + ratio ** 2)
 
 
-def pair_gain_db(control, parameters, frequency, corner):
-    """Gain of two equal stages and the coupling high-pass, in dB, from the model's own law."""
-    return 2 * model_gain_db(control, parameters, frequency) + highpass_db(frequency, corner)
+def interstage(control, parameters, frequency, capacitance=COUPLING_CAPACITANCE, resistance=BIAS_RESISTANCE):
+    """Second stage's input over the first stage's open-circuit output, through the coupling network.
+
+    Each side of the first stage's output sits behind its output resistance and drives the series
+    capacitor into the bias resistor, half the second stage's differential input resistance and
+    twice its differential input capacitance.
+    """
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    _, source = stage_response(control, parameters, frequency)
+    load = 1 / (1 / resistance + 2 / parameters["input_resistance"] + 2j * omega * parameters["input_capacitance"])
+    return load / (source + 1 / (1j * omega * capacitance) + load)
+
+
+def pair_response(control, parameters, frequency):
+    """Gain of two equal stages through the coupling network, from the fixture's sources to its loads."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    gain, side = stage_response(control, parameters, frequency)
+    load = 1 / (1 + 1j * omega * side * 200e-15)
+    return (input_divider(frequency, parameters) * gain * interstage(control, parameters, frequency)
+            * gain * load)
+
+
+def pair_gain_db(control, parameters, frequency):
+    """Gain of the pair in dB, from the model's own law."""
+    return 20 * np.log10(np.abs(pair_response(control, parameters, frequency)))
 
 
 def control_levels():
@@ -245,8 +268,7 @@ def simulate(folder, corner, parameters, osdi):
     responses = [response(plot) for plot in sweeps]
 
     # hold the pair to its own law before trusting the deck
-    corner_hz = highpass_corner(BIAS_RESISTANCE, COUPLING_CAPACITANCE)
-    law_db = pair_gain_db(control, parameters, FREQUENCY, corner_hz)
+    law_db = pair_gain_db(control, parameters, FREQUENCY)
     departure = float(np.abs(gain_db - law_db).max())
     if departure > LAW_TOLERANCE_DB:
         raise RuntimeError(f"the pair's gain at {corner} departs from the model's law by {departure:.3f} dB")
@@ -255,6 +277,11 @@ def simulate(folder, corner, parameters, osdi):
     top = int(np.argmax(gain_db))
     result.update(control=control, gain_db=gain_db, frequency=frequency[top], response=responses[top],
                   vdd=parameters["vdd"])
+
+    # loss between the stages at 100 kHz and maximum gain, and each stage's ports there
+    level = np.array([control[top]])
+    result["interstage_db"] = float(-20 * np.log10(np.abs(interstage(level, parameters, FREQUENCY)[0])))
+    result["output_side_kohm"] = float(stage_response(level, parameters, FREQUENCY)[1][0] / 1e3)
     return result
 
 
@@ -278,7 +305,8 @@ def run_corner(corner, osdi):
     if not rows:
         result["missed"].append("printed no row")
     report(f"cascade: {corner}: span {result['span_db']:.2f} dB, best-line error {result['lin_err_db']:.2f} dB, "
-           f"upper -3 dB {result['upper_hz'] / 1e6:.3f} MHz")
+           f"band {result['lower_hz'] / 1e3:.1f} kHz to {result['upper_hz'] / 1e6:.3f} MHz, "
+           f"interstage loss {result['interstage_db']:.2f} dB")
     return result
 
 
@@ -323,45 +351,50 @@ def document(results, plot_link, date):
         f"{INPUT_COMMON_MODE} V common mode. The first stage's output sits at VBIAS, so the second "
         f"stage is coupled through a {COUPLING_CAPACITANCE * 1e12:g} pF series capacitor on each side, "
         f"with a {BIAS_RESISTANCE / 1e6:g} MOhm resistor from each second-stage input to a "
-        f"{INPUT_COMMON_MODE} V source. This high-pass has its corner at {corner_hz / 1e3:.2f} kHz, and its "
-        f"loss at 100 kHz ({-highpass_db(FREQUENCY, corner_hz):.3f} dB) is part of the total gain below. "
+        f"{INPUT_COMMON_MODE} V source. Alone, this high-pass has its corner at {corner_hz / 1e3:.2f} kHz. "
         "The coupling parts are ideal and do not follow the corner's resistor and capacitor skew. "
-        "The second stage drives 200 fF per side.",
+        "The second stage drives 200 fF per side, and nothing else loads the first stage.",
+        "",
+        "Each model stage carries the ports that the model bench measured on the transistors at the same "
+        "corner: a resistance and a capacitance across its inputs, and a resistance behind each output "
+        "that follows the output conductance, and so 1 / I_C1 to the fitted power. The first stage's output "
+        "resistance therefore works against the coupling capacitor and the second stage's input resistance "
+        "in parallel with the bias resistor. This costs gain in the band and raises the lower edge above the "
+        "high-pass corner alone.",
         "",
         "The model's parameters at each corner come from a fresh run of the model bench "
         f"(`signoff sim signoff/albvga.toml model`) made by the same `make cascade` run on {date}. "
         f"The floors of the generator law are not fitted and are set to {FLOOR_C2} (I_C2) and {FLOOR_C1} (I_C1). "
         f"VCTRL is swept over VBIAS +- {SPAN * 1e3:.0f} mV in {POINTS} points, and the total gain is taken "
-        "at 100 kHz. Both stages share VCTRL, so the pair's gain in dB is twice that of one stage, and so are its span "
-        "and best-line error. The band of the pair "
-        "is taken at the control point of maximum gain, 3 dB below the peak of a sweep from "
-        f"{SWEEP_START:g} Hz to {SWEEP_STOP / 1e9:g} GHz.",
-        "",
-        "Note that the model's outputs are ideal sources, so the 200 fF loads do not move the upper edge. "
-        "It is set by the two equal stage poles that the model bench fitted to the transistors, and lies near "
-        "0.64 times the pole of one stage.",
+        "at 100 kHz. The band of the pair is taken at the control point of maximum gain, 3 dB below the "
+        f"peak of a sweep from {SWEEP_START:g} Hz to {SWEEP_STOP / 1e9:g} GHz. The interstage loss is the "
+        "second stage's differential input over the first stage's open-circuit output, at 100 kHz and "
+        "maximum gain, from the model's equations; the simulated pair follows those equations within "
+        f"{LAW_TOLERANCE_DB} dB at every control point, or the corner fails.",
         "",
         "## Results",
         "",
         "| corner | VDD (V) | span (dB) | best-line error (dB) | maximum gain (dB) | minimum gain (dB) "
-        "| upper -3 dB (MHz) | lower -3 dB (kHz) | model error (dB) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| upper -3 dB (MHz) | lower -3 dB (kHz) | interstage loss (dB) | first stage's output, a side (kOhm) "
+        "| model error (dB) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     failures = []
     for corner, result in results.items():
         if "failure" in result:
-            lines.append(f"| {corner} | failed | | | | | | | |")
+            lines.append(f"| {corner} | failed | | | | | | | | | |")
             failures.append(f"- {corner}: {result['failure']}")
             continue
         lines.append(f"| {corner} | {result['vdd']:.2f} | {result['span_db']:.2f} | {result['lin_err_db']:.2f} "
                      f"| {result['gain_max_db']:.2f} | {result['gain_min_db']:.2f} "
                      f"| {result['upper_hz'] / 1e6:.3f} | {result['lower_hz'] / 1e3:.2f} "
+                     f"| {result['interstage_db']:.2f} | {result['output_side_kohm']:.0f} "
                      f"| {result['model_error_db']:.3f} |")
         failures += [f"- {corner}: the model bench {problem}" for problem in result["missed"]]
     lines += [
         "",
         "The model error is the model bench's largest gain difference between one model stage and the "
-        "transistors at nine control points.",
+        "transistors at nine control levels that no parameter was fitted on.",
         "",
         "## Failures",
         "",

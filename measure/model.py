@@ -10,8 +10,11 @@ import numpy as np
 
 from measure.bandwidth import bandwidth
 from measure.generator import FLOOR_C1, FLOOR_C2
-from measure.modelfit import (fit_generator, fit_gm_compression, fit_pole, fit_ro_exponent,
-                              gain_error_db, generator_currents, model_gain_db, output_conductance)
+from measure.modelfit import (LOAD_CAPACITANCE, fit_generator, fit_gm_compression, fit_pole, fit_ro_exponent,
+                              gain_error_db, generator_currents, internal_pole, model_gain_db, model_response,
+                              output_conductance, output_side_resistance)
+from measure.operating import check_operating_points
+from measure.ports import input_impedance, parallel_rc
 from measure.rawfile import RawFileError, read_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,6 +22,14 @@ SOURCE = os.path.join(ROOT, "model", "albvga_stage.va")
 POINTS = 9
 SPAN = 0.35
 MIDDLE = POINTS // 2
+FREQUENCY = 100e3
+
+# The model is held against the transistors at levels that no parameter was fitted on: the eight
+# midpoints between fitted levels, and a quarter step above the minimum, where the floor terms bend the law.
+FITTED_LEVELS = np.linspace(-SPAN, SPAN, POINTS)
+CHECK_LEVELS = np.sort(np.append((FITTED_LEVELS[:-1] + FITTED_LEVELS[1:]) / 2,
+                                 FITTED_LEVELS[0] + (FITTED_LEVELS[1] - FITTED_LEVELS[0]) / 4))
+OPERATING_POINT = "v(xdut.s_r) v(xdut.s_ref) v(xdut.d_r) v(xdut.v_t) v(xdut.dp) v(xdut.dn)"
 LOG_PROBLEMS = re.compile(r"error|aborted|no convergence|timestep too small|transient op failed", re.IGNORECASE)
 
 OUTPUT_C1 = " + ".join([f"@m.xdut.xvtoi.xmor{index}.msky130_fd_pr__nfet_01v8_lvt[id]" for index in (1, 2, 3)]
@@ -33,6 +44,7 @@ while index < points
 
 TRANSISTORS = """albvga blocks for the stage model
 .option num_threads=1
+.option keepopinfo
 .include {header}
 .include {netlist}
 .include {root}/cells/albvga.spice
@@ -44,13 +56,15 @@ IZN 0 voutn dc 0 ac 0
 
 .control
 set appendwrite
+* A failed operating point falls back to a transient from zero; 150 us lets the replica loops settle.
+optran 1 1 1 100n 150u 0
 {sweep}
   * generator currents
   op
   let vctrl_dc = level
   let ic1 = {output_c1}
   let ic2 = @r.xdut.xbias.xr1.rbody[i]
-  write generator.raw vctrl_dc ic1 ic2
+  write generator.raw vctrl_dc ic1 ic2 {operating_point}
 
   * gain from the inputs
   alter vinp acmag = 0.5
@@ -58,7 +72,9 @@ set appendwrite
   alter izp acmag = 0
   alter izn acmag = 0
   ac lin 1 100k 100k
-  write gain.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+  write gain.raw v(voutp) v(voutn) v(inp_s) v(inn_s) v(vinp) v(vinn)
+  setplot previous
+  write model_op.raw {operating_point}
 
   * output impedance from the probes
   alter vinp acmag = 0
@@ -67,7 +83,22 @@ set appendwrite
   alter izn acmag = -0.5
   ac lin 1 100k 100k
   write impedance.raw v(voutp) v(voutn)
+  setplot previous
+  write model_op.raw {operating_point}
   let index = index + 1
+end
+
+* gain at the levels that no parameter is fitted on
+alter izp acmag = 0
+alter izn acmag = 0
+alter vinp acmag = 0.5
+alter vinn acmag = -0.5
+foreach level {check_levels}
+  alter vctrl dc = $level
+  ac lin 1 100k 100k
+  write check.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+  setplot previous
+  write model_op.raw {operating_point}
 end
 
 * responses at both ends of the control range
@@ -78,9 +109,13 @@ alter vinn acmag = -0.5
 alter vctrl dc = -{span}
 ac dec 20 10k 2g
 write response.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+setplot previous
+write model_op.raw {operating_point}
 alter vctrl dc = {span}
 ac dec 20 10k 200meg
 write response.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
+setplot previous
+write model_op.raw {operating_point}
 
 * input noise at maximum gain, source resistors quiet
 alter rsp noisy = 0
@@ -88,6 +123,8 @@ alter rsn noisy = 0
 * without a summary count the spectrum stays the current plot
 noise v(voutp, voutn) vinp lin 1 200k 200k
 write noise.raw inoise_spectrum
+setplot previous
+write model_op.raw {operating_point}
 
 * differential output limit, overdriven at maximum gain
 alter vinp dc = 0.1
@@ -118,10 +155,10 @@ CLN voutn 0 200f
 .control
 pre_osdi {osdi}
 set appendwrite
-{sweep}
+foreach level {check_levels}
+  alter vctrl dc = $level
   ac lin 1 100k 100k
   write model_gain.raw v(voutp) v(voutn) v(inp_s) v(inn_s)
-  let index = index + 1
 end
 alter vctrl dc = {span}
 ac dec 20 10k 200meg
@@ -180,17 +217,31 @@ def measure_blocks(folder):
     """Figures of the transistor run that the model takes its parameters from."""
     generator = records(folder, "generator.raw", POINTS)
     control = np.array([float(np.real(plot["vctrl_dc"][0])) for plot in generator])
+    if not np.allclose(control, FITTED_LEVELS, atol=1e-6):
+        raise RawFileError("generator.raw does not hold the fitted control levels")
     ic1 = np.array([float(np.real(plot["ic1"][0])) for plot in generator])
     ic2 = np.array([float(np.real(plot["ic2"][0])) for plot in generator])
-    gain = np.array([np.abs(response(plot)[0]) for plot in records(folder, "gain.raw", POINTS)])
-    impedance = np.array([np.abs(plot["v(voutp)"][0] - plot["v(voutn)"][0])
+    gains = records(folder, "gain.raw", POINTS)
+    gain = np.array([np.abs(response(plot)[0]) for plot in gains])
+    check = np.array([np.abs(response(plot)[0]) for plot in records(folder, "check.raw", CHECK_LEVELS.size)])
+
+    # differential output impedance under 1 A into VOUTP and out of VOUTN, at 100 kHz
+    impedance = np.array([2 * (plot["v(voutp)"][0] - plot["v(voutn)"][0])
                           for plot in records(folder, "impedance.raw", POINTS)])
+    output_resistance, _ = parallel_rc(impedance, FREQUENCY)
+
+    # differential input impedance at VCTRL = VBIAS, at 100 kHz
+    middle = gains[MIDDLE]
+    input_resistance, input_capacitance = parallel_rc(
+        input_impedance(middle["v(inp_s)"], middle["v(inn_s)"], middle["v(vinp)"], middle["v(vinn)"])[0], FREQUENCY)
+
     ends = records(folder, "response.raw", 2)
     noise = records(folder, "noise.raw", 1)[0]
     swing = records(folder, "swing.raw", 1)[0]
     return {
         "control": control, "ic1": ic1, "ic2": ic2, "gain_db": 20 * np.log10(gain),
-        "impedance": impedance,
+        "check_db": 20 * np.log10(check), "output_resistance": output_resistance,
+        "input_resistance": float(input_resistance), "input_capacitance": float(input_capacitance),
         "bandwidth_min_gain": bandwidth(np.real(ends[0]["frequency"]), response(ends[0])),
         "bandwidth_max_gain": bandwidth(np.real(ends[1]["frequency"]), response(ends[1])),
         "input_noise": float(np.abs(noise["inoise_spectrum"][0])),
@@ -198,38 +249,63 @@ def measure_blocks(folder):
     }
 
 
+def check_blocks(folder):
+    """Fail where an operating point of the transistor run has not settled."""
+    generator = records(folder, "generator.raw", POINTS)
+    check_operating_points(generator, [f"generator op, VCTRL {level * 1000:+.1f} mV from VBIAS"
+                                       for level in FITTED_LEVELS])
+    labels = [f"{kind}, VCTRL {level * 1000:+.1f} mV from VBIAS" for level in FITTED_LEVELS
+              for kind in ("gain", "output impedance")]
+    labels += [f"gain, VCTRL {level * 1000:+.1f} mV from VBIAS" for level in CHECK_LEVELS]
+    labels += ["response at minimum gain", "response at maximum gain", "noise at maximum gain"]
+    check_operating_points(records(folder, "model_op.raw", len(labels)), labels)
+
+
 def fit(blocks):
     """Every parameter of the model from the block figures."""
     control = blocks["control"]
     parameters = fit_generator(control, blocks["ic1"], blocks["ic2"])
 
-    # gain constant from VCTRL = VBIAS alone
-    parameters["b"] = float(10 ** (blocks["gain_db"][MIDDLE] / 20) / parameters["kappa"])
-
-    # triode pair and output stage, from the Norton transconductance and the output impedance
-    transconductance = 10 ** (blocks["gain_db"] / 20) / blocks["impedance"]
+    # triode pair and output stage, from the Norton transconductance and the output resistance
+    resistance = blocks["output_resistance"]
+    transconductance = 10 ** (blocks["gain_db"] / 20) / resistance
     parameters["gm_compression"] = fit_gm_compression(control, blocks["ic2"], transconductance)
-    parameters["ro_exponent"] = fit_ro_exponent(control, blocks["ic1"], blocks["impedance"])
+    parameters["ro_exponent"] = fit_ro_exponent(control, blocks["ic1"], resistance)
 
-    # pole through the model's own output conductance at the two ends
+    # ports: the output resistance at VCTRL = VBIAS follows the model's output conductance elsewhere
+    parameters["output_resistance"] = float(resistance[MIDDLE])
+    parameters["input_resistance"] = blocks["input_resistance"]
+    parameters["input_capacitance"] = blocks["input_capacitance"]
+
+    # pole behind the output resistance, whose own pole into the bench's load is taken out at each end
     _, c1 = generator_currents(control[[-1, 0]], parameters["a"], parameters["inversion_n"],
                                parameters["inversion_p"])
     conductance = output_conductance(c1, parameters["ro_exponent"])
-    pole, exponent = fit_pole(conductance[0], conductance[1], blocks["bandwidth_max_gain"],
-                              blocks["bandwidth_min_gain"])
+    load_poles = 1 / (2 * np.pi * output_side_resistance(conductance, parameters) * LOAD_CAPACITANCE)
+    inner = [internal_pole(blocks[name], load_pole)
+             for name, load_pole in zip(("bandwidth_max_gain", "bandwidth_min_gain"), load_poles)]
+    pole, exponent = fit_pole(conductance[0], conductance[1], inner[0], inner[1])
     parameters["pole"] = pole
     parameters["pole_exponent"] = exponent
     parameters["floor_c2"] = FLOOR_C2
     parameters["floor_c1"] = FLOOR_C1
     parameters["input_noise"] = blocks["input_noise"]
     parameters["swing"] = blocks["swing"]
+
+    # gain constant last, from VCTRL = VBIAS alone, through the ports and poles in the bench fixture
+    parameters["b"] = 1.0
+    unit = float(np.abs(model_response(np.array([0.0]), parameters, FREQUENCY))[0])
+    parameters["b"] = float(10 ** (blocks["gain_db"][MIDDLE] / 20) / unit)
     return parameters
 
 
+MODEL_PARAMETERS = ("a", "kappa", "floor_c2", "floor_c1", "inversion_n", "inversion_p", "b", "gm_compression",
+                    "ro_exponent", "pole", "pole_exponent", "input_noise", "swing", "input_resistance",
+                    "input_capacitance", "output_resistance")
+
+
 def model_card(parameters):
-    names = ("a", "kappa", "floor_c2", "floor_c1", "inversion_n", "inversion_p", "b", "gm_compression",
-             "ro_exponent", "pole", "pole_exponent", "input_noise", "swing")
-    return " ".join(f"{name}={parameters[name]:.6g}" for name in names)
+    return " ".join(f"{name}={parameters[name]:.6g}" for name in MODEL_PARAMETERS)
 
 
 def main():
@@ -238,6 +314,7 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
     corner = environment("SIGNOFF_CORNER")
+    check_levels = " ".join(f"{level:.6g}" for level in CHECK_LEVELS)
 
     # compile the model into this run's folder
     osdi = os.path.join(folder, "albvga_stage.osdi")
@@ -246,46 +323,57 @@ def main():
     # simulate the blocks on transistors
     with open(os.path.join(folder, "transistors.sp"), "w") as handle:
         handle.write(TRANSISTORS.format(header=header, netlist=netlist, root=ROOT, sweep=SWEEP,
-                                        output_c1=OUTPUT_C1, span=SPAN))
+                                        output_c1=OUTPUT_C1, span=SPAN, operating_point=OPERATING_POINT,
+                                        check_levels=check_levels))
     log = run(["ngspice", "-b", "transistors.sp"], folder, "transistors.log")
     for name, count in fallbacks(log).items():
-        print(f"note: {count} record(s) of {name} rest on ngspice's transient operating point")
+        print(f"note: {count} record(s) of {name} rest on ngspice's transient operating point, settled for 150 us")
+    check_blocks(folder)
     blocks = measure_blocks(folder)
     parameters = fit(blocks)
 
     # simulate the model with those parameters
     with open(os.path.join(folder, "model.sp"), "w") as handle:
         handle.write(MODEL.format(vdd=vdd, half=vdd / 2, parameters=model_card(parameters), osdi=osdi,
-                                  sweep=SWEEP, span=SPAN))
+                                  check_levels=check_levels, span=SPAN))
     run(["ngspice", "-b", "model.sp"], folder, "model.log")
     model_db = np.array([20 * np.log10(np.abs(response(plot)[0]))
-                         for plot in records(folder, "model_gain.raw", POINTS)])
-    law_db = model_gain_db(blocks["control"], parameters, 100e3)
+                         for plot in records(folder, "model_gain.raw", CHECK_LEVELS.size)])
+    law_db = model_gain_db(CHECK_LEVELS, parameters, FREQUENCY)
     if np.abs(model_db - law_db).max() > 0.01:
         raise RuntimeError("the compiled model's gain departs from its own equations by more than 0.01 dB")
-    model_response = records(folder, "model_response.raw", 1)[0]
-    model_bandwidth = bandwidth(np.real(model_response["frequency"]), response(model_response))
+    model_response_record = records(folder, "model_response.raw", 1)[0]
+    model_bandwidth = bandwidth(np.real(model_response_record["frequency"]), response(model_response_record))
 
-    # compare at every control point
-    for level, transistor, model in zip(blocks["control"], blocks["gain_db"], model_db):
-        print(f"VCTRL - VBIAS = {level * 1000:+.1f} mV: transistors {transistor:.3f} dB, "
+    # compare at the levels that no parameter was fitted on
+    for level, transistor, model in zip(CHECK_LEVELS, blocks["check_db"], model_db):
+        print(f"VCTRL {level * 1000:+.1f} mV from VBIAS: transistors {transistor:.3f} dB, "
               f"model {model:.3f} dB, error {model - transistor:+.3f} dB")
-    error, worst = gain_error_db(model_db, blocks["gain_db"])
-    print(f"largest error at VCTRL - VBIAS = {blocks['control'][worst] * 1000:+.1f} mV")
+    error, worst = gain_error_db(model_db, blocks["check_db"])
+    print(f"largest error at VCTRL {CHECK_LEVELS[worst] * 1000:+.1f} mV from VBIAS")
+
+    # the fitted levels, for reference
+    fitted_db = model_gain_db(FITTED_LEVELS, parameters, FREQUENCY)
+    fitted_error, _ = gain_error_db(fitted_db, blocks["gain_db"])
+    print(f"largest error at the fitted levels, from the model's equations: {fitted_error:.3f} dB")
     with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
         json.dump({"written_by": "the model bench, measure/model.py", "corner": corner, "vdd": vdd,
                    **{key: float(value) for key, value in parameters.items()}}, handle, indent=1)
 
     print(f"gain_error_db = {error:.6g}")
-    for name in ("a", "kappa", "b", "inversion_n", "inversion_p", "gm_compression", "ro_exponent",
-                 "pole_exponent", "generator_residual_db"):
+    for name in ("a", "kappa", "b"):
         print(f"{name} = {parameters[name]:.6g}")
     print(f"pole_mhz = {parameters['pole'] / 1e6:.6g}")
     print(f"input_noise_nv = {parameters['input_noise'] * 1e9:.6g}")
-    print(f"swing_v = {parameters['swing']:.6g}")
-    print(f"bw_max_gain_mhz = {blocks['bandwidth_max_gain'] / 1e6:.6g}")
-    print(f"bw_min_gain_mhz = {blocks['bandwidth_min_gain'] / 1e6:.6g}")
-    print(f"model_bw_max_gain_mhz = {model_bandwidth / 1e6:.6g}")
+    print("other parameters: " + ", ".join(f"{name} {parameters[name]:.4g}" for name in (
+        "inversion_n", "inversion_p", "gm_compression", "ro_exponent", "pole_exponent", "generator_residual_db",
+        "swing")))
+    print(f"ports: input {parameters['input_resistance'] / 1e3:.1f} kOhm and "
+          f"{parameters['input_capacitance'] * 1e12:.3f} pF, output {parameters['output_resistance'] / 1e3:.1f} kOhm "
+          "at VCTRL = VBIAS, differential, 100 kHz")
+    print(f"bandwidth at maximum gain: transistors {blocks['bandwidth_max_gain'] / 1e6:.3f} MHz, "
+          f"model {model_bandwidth / 1e6:.3f} MHz; at minimum gain, transistors "
+          f"{blocks['bandwidth_min_gain'] / 1e6:.3f} MHz")
     return 0
 
 

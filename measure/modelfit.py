@@ -33,15 +33,59 @@ def transconductance(c2, gm_compression):
     return c2 / (1 + gm_compression * (c2 - 1))
 
 
-def model_gain_db(control, parameters, frequency=0.0):
-    """Gain of the stage model at each control level, in dB, at a frequency (Hz) below its limit."""
+# the bench fixture: source resistance and load capacitance per side
+SOURCE_RESISTANCE = 1e3
+LOAD_CAPACITANCE = 200e-15
+
+
+def input_divider(frequency, parameters, source_resistance=SOURCE_RESISTANCE):
+    """Differential input voltage over the source voltage, through a source resistor per side."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    impedance = 1 / (1 / parameters["input_resistance"] + 1j * omega * parameters["input_capacitance"])
+    return impedance / (impedance + 2 * source_resistance)
+
+
+def output_side_resistance(conductance, parameters):
+    """Resistance behind each output at a relative output conductance."""
+    return 0.5 * parameters["output_resistance"] / np.asarray(conductance, dtype=float)
+
+
+def stage_response(control, parameters, frequency, load_capacitance=LOAD_CAPACITANCE):
+    """Open-circuit differential voltage gain of the model from its inputs, and its output resistance a side."""
     c2, c1 = generator_currents(control, parameters["a"], parameters["inversion_n"],
                                 parameters["inversion_p"])
     conductance = output_conductance(c1, parameters["ro_exponent"])
     gain = (parameters["b"] * parameters["kappa"] * transconductance(c2, parameters["gm_compression"])
             / conductance)
     pole = parameters["pole"] * conductance ** parameters["pole_exponent"]
-    return 20 * np.log10(gain) - 10 * np.log10(1 + (frequency / pole) ** 2)
+    return gain / (1 + 1j * np.asarray(frequency, dtype=float) / pole), output_side_resistance(conductance, parameters)
+
+
+def model_response(control, parameters, frequency, source_resistance=SOURCE_RESISTANCE,
+                   load_capacitance=LOAD_CAPACITANCE):
+    """Gain of the stage model from the sources to a capacitive load on each output, complex."""
+    gain, resistance = stage_response(control, parameters, frequency)
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    load = 1 / (1 + 1j * omega * resistance * load_capacitance)
+    return input_divider(frequency, parameters, source_resistance) * gain * load
+
+
+def model_gain_db(control, parameters, frequency=0.0, source_resistance=SOURCE_RESISTANCE,
+                  load_capacitance=LOAD_CAPACITANCE):
+    """Gain of the stage model at each control level, in dB, in the bench fixture."""
+    return 20 * np.log10(np.abs(model_response(control, parameters, frequency, source_resistance,
+                                               load_capacitance)))
+
+
+def internal_pole(bandwidth, load_pole):
+    """Pole that, with the output's own load pole, gives this -3 dB bandwidth."""
+    if not (np.isfinite(bandwidth) and np.isfinite(load_pole)) or bandwidth <= 0 or load_pole <= 0:
+        raise ValueError("a bandwidth or load pole is not a positive number")
+    share = 2 / (1 + (bandwidth / load_pole) ** 2) - 1
+    if share <= 0:
+        raise ValueError(f"the output's load pole at {load_pole / 1e6:.3g} MHz cannot allow a bandwidth of "
+                         f"{bandwidth / 1e6:.3g} MHz")
+    return float(bandwidth / np.sqrt(share))
 
 
 def _series(control, *values):

@@ -6,7 +6,7 @@
 module albvga_stage(VDD, VSS, VINP, VINN, VOUTP, VOUTN, VCTRL, VBIAS);
     inout VDD, VSS, VINP, VINN, VOUTP, VOUTN, VCTRL, VBIAS;
     electrical VDD, VSS, VINP, VINN, VOUTP, VOUTN, VCTRL, VBIAS;
-    electrical noise_node, output_node;
+    electrical noise_node, output_node, source_p, source_n;
 
     // generator: y = a (VCTRL - VBIAS), I_C2 / I_C1 = kappa at y = 0
     parameter real a = 2.0 from (0:inf);
@@ -25,6 +25,11 @@ module albvga_stage(VDD, VSS, VINP, VINN, VOUTP, VOUTN, VCTRL, VBIAS);
     // output pole at VCTRL = VBIAS, following the output conductance
     parameter real pole = 5e6 from (0:inf);
     parameter real pole_exponent = 1.0;
+
+    // ports, differential: across the inputs, and behind the outputs at VCTRL = VBIAS
+    parameter real input_resistance = 200e3 from (0:inf);
+    parameter real input_capacitance = 0.4e-12 from [0:inf);
+    parameter real output_resistance = 400e3 from (0:inf);
 
     // white input noise (V/rtHz) and differential output limit (V)
     parameter real input_noise = 50e-9 from [0:inf);
@@ -65,8 +70,13 @@ module albvga_stage(VDD, VSS, VINP, VINN, VOUTP, VOUTN, VCTRL, VBIAS);
         I(output_node) <+ V(output_node) - swing * tanh(gain * differential_input / swing);
         I(output_node) <+ ddt(V(output_node)) / (2 * `M_PI * pole_hz);
 
-        // outputs about VBIAS
-        V(VOUTP, VSS) <+ V(VBIAS, VSS) + 0.5 * V(output_node);
-        V(VOUTN, VSS) <+ V(VBIAS, VSS) - 0.5 * V(output_node);
+        // input load
+        I(VINP, VINN) <+ V(VINP, VINN) / input_resistance + input_capacitance * ddt(V(VINP, VINN));
+
+        // outputs about VBIAS, each behind half the output resistance, which follows the output conductance
+        V(source_p, VSS) <+ V(VBIAS, VSS) + 0.5 * V(output_node);
+        V(source_n, VSS) <+ V(VBIAS, VSS) - 0.5 * V(output_node);
+        I(source_p, VOUTP) <+ V(source_p, VOUTP) * 2 * go_relative / output_resistance;
+        I(source_n, VOUTN) <+ V(source_n, VOUTN) * 2 * go_relative / output_resistance;
     end
 endmodule

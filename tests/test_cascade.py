@@ -8,9 +8,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure.cascade import (FITTED, band_edges, document, highpass_db, pair_gain_db, read_parameters,
-                             simulate, summarise, write_deck)
-from measure.modelfit import generator_currents, output_conductance
+from measure.cascade import (FITTED, band_edges, document, highpass_db, interstage, pair_gain_db, pair_response,
+                             read_parameters, simulate, summarise, write_deck)
+from measure.modelfit import generator_currents, model_gain_db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMETERS = os.path.join(ROOT, "tests", "cases", "model_parameters_tt.json")
@@ -75,11 +75,26 @@ def test_highpass_loss_at_and_above_its_corner():
     assert highpass_db(1e3, 1e4) == pytest.approx(-20 - 10 * math.log10(1.01), abs=1e-6)
 
 
-def test_pair_gain_is_twice_the_stage_gain():
-    parameters = read_parameters(PARAMETERS, "tt")
-    stage_db = 20 * math.log10(parameters["b"] * parameters["kappa"])
-    pair_db = pair_gain_db(np.array([0.0]), parameters, 1.0, 1e-3)[0]
-    assert pair_db == pytest.approx(2 * stage_db, abs=1e-3)
+def test_pair_of_unloading_stages_is_twice_the_stage_gain():
+    print("stages of 1 mOhm output and 1 TOhm input: the pair is two stages and the high-pass")
+    parameters = {**read_parameters(PARAMETERS, "tt"), "output_resistance": 1e-3, "input_resistance": 1e12,
+                  "input_capacitance": 0.0}
+    control = np.array([-0.35, 0.0, 0.35])
+    expected = (2 * model_gain_db(control, parameters, 100e3, source_resistance=0.0, load_capacitance=0.0)
+                + highpass_db(100e3, 1 / (2 * math.pi * 1.6e6 * 10e-12)))
+    assert np.allclose(pair_gain_db(control, parameters, 100e3), expected, atol=1e-3)
+
+
+def test_interstage_loss_of_a_known_divider():
+    print("200 kOhm a side into 100 kOhm a side in parallel with 1.6 MOhm: 9.90 dB above the high-pass")
+    parameters = {**read_parameters(PARAMETERS, "tt"), "input_resistance": 200e3, "input_capacitance": 0.0}
+    _, c1 = generator_currents(
+        np.array([0.2]), parameters["a"], parameters["inversion_n"], parameters["inversion_p"])
+    parameters["output_resistance"] = 400e3 * c1[0] ** parameters["ro_exponent"]
+    load = 1 / (1 / 1.6e6 + 1 / 100e3)
+    loss = interstage(np.array([0.2]), parameters, 1e9)
+    assert 20 * math.log10(abs(loss[0])) == pytest.approx(20 * math.log10(load / (200e3 + load)), abs=1e-3)
+    assert 20 * math.log10(load / (200e3 + load)) == pytest.approx(-9.90, abs=0.01)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -161,12 +176,16 @@ def test_compiled_pair_meets_its_law_and_two_poles(tmp_path):
     parameters = read_parameters(PARAMETERS, "tt")
     result = simulate(str(tmp_path), "tt", parameters, str(osdi))
 
-    # two equal poles at the top of the control range
-    _, c1 = generator_currents(0.35, parameters["a"], parameters["inversion_n"], parameters["inversion_p"])
-    pole = parameters["pole"] * output_conductance(c1, parameters["ro_exponent"]) ** parameters["pole_exponent"]
+    # the band of the law at the top of the control range
+    frequency = sweep()
+    lower, upper = band_edges(frequency, pair_response(np.array([0.35]), parameters, frequency))
     assert result["control_max_gain"] == pytest.approx(0.35)
-    assert result["upper_hz"] == pytest.approx(pole * math.sqrt(math.sqrt(2) - 1), rel=0.02)
-    assert result["lower_hz"] == pytest.approx(1 / (2 * math.pi * 1.6e6 * 10e-12), rel=0.03)
+    assert result["upper_hz"] == pytest.approx(upper, rel=0.02)
+    assert result["lower_hz"] == pytest.approx(lower, rel=0.02)
+    assert result["lower_hz"] > 1 / (2 * math.pi * 1.6e6 * 10e-12)
+    expected = -20 * math.log10(abs(interstage(np.array([0.35]), parameters, 100e3)[0]))
+    assert result["interstage_db"] == pytest.approx(expected, abs=1e-6)
+    assert result["interstage_db"] > 1
     assert result["span_db"] > 40
 
 
@@ -179,12 +198,13 @@ def test_ngspice_error_fails(tmp_path):
 def test_failed_corners_and_missed_rows_are_counted():
     print("a failed corner, a missed row and a clean corner in one record")
     ran = {"vdd": 1.8, "span_db": 80.0, "lin_err_db": 1.4, "gain_max_db": 55.0, "gain_min_db": -25.0,
-           "upper_hz": 1.06e6, "lower_hz": 9.8e3, "model_error_db": 0.12, "missed": []}
+           "upper_hz": 1.06e6, "lower_hz": 9.8e3, "interstage_db": 9.87, "output_side_kohm": 201.4,
+           "model_error_db": 0.12, "missed": []}
     results = {"tt": ran, "ss_cold": {"failure": "the model bench failed at ss_cold"},
                "ff_hot": {**ran, "missed": ["row model_agreement, missed: 1.2 dB (at most 1) at ff_hot"]}}
     text, failures = document(results, "plots/cascade.png", "today")
     assert failures == 2
     assert "| ss_cold | failed |" in text
-    assert "| tt | 1.80 | 80.00 | 1.40 | 55.00 | -25.00 | 1.060 | 9.80 | 0.120 |" in text
+    assert "| tt | 1.80 | 80.00 | 1.40 | 55.00 | -25.00 | 1.060 | 9.80 | 9.87 | 201 | 0.120 |" in text
     assert "- ff_hot: the model bench row model_agreement, missed" in text
     assert document({"tt": ran}, None, "today")[1] == 0

@@ -7,8 +7,8 @@ import pytest
 
 from measure.model import fallbacks, measure_blocks, model_card, run
 from measure.modelfit import (fit_generator, fit_gm_compression, fit_pole, fit_ro_exponent,
-                              gain_error_db, generator_currents, model_gain_db, output_conductance,
-                              transconductance)
+                              gain_error_db, generator_currents, input_divider, internal_pole, model_gain_db,
+                              output_conductance, transconductance)
 from measure.rawfile import RawFileError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,7 +16,8 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 KNOWN = {"a": 2.4, "kappa": 1.1, "floor_c2": 0.25, "floor_c1": 0.15, "inversion_n": 4.0, "inversion_p": 2.5, "b": 2.2,
          "gm_compression": 0.05, "ro_exponent": 0.95, "pole": 1.6e6, "pole_exponent": 0.2,
-         "input_noise": 46e-9, "swing": 1.2}
+         "input_noise": 46e-9, "swing": 1.2, "input_resistance": 200e3, "input_capacitance": 1.5e-12,
+         "output_resistance": 300e3}
 
 
 def control():
@@ -134,18 +135,26 @@ def test_compiled_model_follows_its_equations(tmp_path):
     deck.write_text(f"""stage model sweep
 VBIAS vbias 0 0.9
 VCTRL vctrl vbias 0
-VINP vinp 0 dc 0.35 ac 0.5
-VINN vinn 0 dc 0.35 ac -0.5
+VINP inp_s 0 dc 0.35 ac 0.5
+VINN inn_s 0 dc 0.35 ac -0.5
+RSP inp_s vinp 1k
+RSN inn_s vinn 1k
 NSTAGE vbias 0 vinp vinn voutp voutn vctrl vbias stage
+CLP voutp 0 200f
+CLN voutn 0 200f
 .model stage albvga_stage {model_card(KNOWN)}
 .control
 pre_osdi {osdi}
 set appendwrite
 foreach level -0.35 -0.175 0 0.175 0.35
   alter vctrl dc = $level
-  ac lin 1 10k 10k
+  ac lin 1 200k 200k
   print vdb(voutp, voutn) >> {tmp_path}/gain.txt
 end
+ac lin 1 1k 1k
+print mag(v(vinp, vinn) / (v(inp_s, vinp) / 1k)) >> {tmp_path}/gain.txt
+alter rsp noisy = 0
+alter rsn noisy = 0
 noise v(voutp, voutn) vinp lin 1 10k 10k
 print inoise_spectrum >> {tmp_path}/gain.txt
 op
@@ -159,9 +168,13 @@ print v(voutp) v(voutn) >> {tmp_path}/gain.txt
         name, _, value = line.partition("=")
         if value:
             values.setdefault(name.strip(), []).append(float(value.split(",")[0]))
-    expected = model_gain_db(np.array([-0.35, -0.175, 0.0, 0.175, 0.35]), KNOWN, 10e3)
+    expected = model_gain_db(np.array([-0.35, -0.175, 0.0, 0.175, 0.35]), KNOWN, 200e3)
     assert np.allclose(values["vdb(voutp, voutn)"], expected, atol=0.01)
-    assert values["inoise_spectrum"][0] == pytest.approx(KNOWN["input_noise"], rel=1e-3)
+    input_impedance = [value for name, value in values.items() if name.startswith("mag(")][0][0]
+    assert input_impedance == pytest.approx(KNOWN["input_resistance"], rel=0.01)
+    # referred to the sources, through the 1 kOhm resistors into the input resistance
+    divider = abs(input_divider(10e3, KNOWN))
+    assert values["inoise_spectrum"][0] == pytest.approx(KNOWN["input_noise"] / divider, rel=1e-3)
     assert values["v(voutp)"][0] == pytest.approx(0.9, abs=1e-6)
     assert values["v(voutn)"][0] == pytest.approx(0.9, abs=1e-6)
 
@@ -190,3 +203,26 @@ def test_run_fails_on_a_simulator_error(tmp_path, line):
 def test_run_fails_on_a_non_zero_exit(tmp_path):
     with pytest.raises(RuntimeError, match="exit 3"):
         run(["sh", "-c", "exit 3"], str(tmp_path), "exit.log")
+
+
+def test_output_resistance_follows_the_output_conductance():
+    print("a 1 MOhm differential load on the model's output at both ends of the control range")
+    from measure.modelfit import stage_response
+    for level in (-0.35, 0.35):
+        gain, side = stage_response(np.array([level]), KNOWN, 0.0)
+        _, c1 = generator_currents(np.array([level]), KNOWN["a"], KNOWN["inversion_n"], KNOWN["inversion_p"])
+        assert side[0] == pytest.approx(0.5 * KNOWN["output_resistance"] / c1[0] ** KNOWN["ro_exponent"], rel=1e-9)
+    assert stage_response(np.array([0.0]), KNOWN, 0.0)[1][0] == pytest.approx(150e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("bandwidth, load_pole, expected", [
+    (1.0e6, 1e12, 1.0e6),
+    (1.0e6, 1.0e6 * np.sqrt(np.sqrt(2) + 1), 1.0e6 * np.sqrt(np.sqrt(2) + 1)),
+])
+def test_internal_pole_leaves_room_for_the_load_pole(bandwidth, load_pole, expected):
+    assert internal_pole(bandwidth, load_pole) == pytest.approx(expected, rel=1e-6)
+
+
+def test_load_pole_below_the_bandwidth_fails():
+    with pytest.raises(ValueError, match="cannot allow"):
+        internal_pole(2e6, 1e6)
