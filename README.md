@@ -133,6 +133,18 @@ a comparison with the reference design, and what changed in the port to SKY130.
 | IREF | input | 10 uA into the pin | sunk by an NMOS diode in vga_bias |
 | VOUTP, VOUTN | output | common mode VBIAS, 400 mVpp differential | 200 fF per side |
 
+The input common-mode sense puts about 100 kOhm from each input to VCMIN, so the inputs load
+the source and any stage before them. The ports bench records the differential impedances at
+the five corners (`signoff sim signoff/albvga.toml ports`, one run at tt and one at the four
+others):
+
+| port figure, differential | tt | over the five corners |
+|---|---|---|
+| input resistance, lowest of VCTRL min, mid and max | 220.8 kOhm | 189.3 (ff_cold) to 251.3 kOhm (ss_hot) |
+| input capacitance at 100 kHz, highest of the three | 0.349 pF | 0.334 (ff_hot) to 0.366 pF (ss_cold) |
+| output resistance at maximum gain | 379.2 kOhm | 289.4 (ff_hot) to 505.6 kOhm (ss_cold) |
+| output resistance at minimum gain | 36.9 kOhm | 29.4 (ff_cold) to 45.6 kOhm (ss_hot) |
+
 ## Getting started
 
 You need the SKY130 PDK under $PDK_ROOT (sky130A), ngspice 45, OpenVAF, Magic, netgen, Python 3
@@ -160,7 +172,7 @@ Other targets:
 | `make plots` | doc/plots/gain_law.png, response.png, noise.png and spectrum.png, from fresh runs of the ac, bw, noise and thd benches |
 | `make datasheet` | the generated tables of doc/datasheet.md, from the last whole `signoff run` of both configurations |
 | `make sweeps` | doc/device_sweeps.md, the device figures that the budgets rest on |
-| `make cascade` | doc/cascade.md and doc/plots/cascade.png, two model stages in cascade through a 10 kHz coupling high-pass at the five corners (not run by CI) |
+| `make cascade` | doc/cascade.md and doc/plots/cascade.png, two model stages, each loading the other with its ports, coupled through 10 pF and 1.6 MOhm a side at the five corners (not run by CI) |
 | `make crossings` | doc/crossings.md, each block's shortest bench at the crossings of supply, temperature and passives (not run by CI) |
 
 ## Layout
@@ -217,28 +229,41 @@ pole = p0 go^s
 F is the EKV interpolation of a square-law pair, which tends to u^2 for large m, so c2 and c1
 are the generator's currents relative to VCTRL = VBIAS with the floor terms as built. The output
 passes one pole and a tanh limit at the measured swing, the input carries a white noise, and the
-output common mode is VBIAS. The outputs are ideal sources, so the pole is the one measured into
-the bench's 200 fF and does not move with another load.
+output common mode is VBIAS.
 
-| parameter | in the model | taken from |
-|---|---|---|
-| a, m_n, m_p | a, inversion_n, inversion_p | the generator's I_C2 / I_C1 at nine VCTRL points, by least squares in log |
-| kappa (offset ratio) | kappa | I_C2 / I_C1 at VCTRL = VBIAS |
-| B (gain constant) | b | the gain at VCTRL = VBIAS over kappa |
-| theta | gm_compression | the stage's Norton transconductance (gain over output impedance) against I_C2 |
-| p | ro_exponent | the output impedance, from a differential test current into the outputs, against I_C1 |
-| p0, s | pole, pole_exponent | the -3 dB bandwidth at maximum and at minimum gain |
-| input noise | input_noise | .noise at maximum gain and 200 kHz, source resistors silent |
-| swing | swing | the differential output at maximum gain with 200 mV of differential DC at the input |
+The model carries the ports of the transistors at its corner, so one stage loads another as
+albvga does. A resistance and a capacitance sit across the inputs, and each output sits behind
+half the differential output resistance, which follows go and so 1 / I_C1 to the power p. The
+pole p0 go^s is the one behind the outputs. The bench's 200 fF and the output resistance add a
+pole of their own, which the fit takes out of the measured bandwidth at each end.
+
+Every parameter comes from the transistors at the corner under test. The fitted levels are the
+nine VCTRL - VBIAS levels from -350 to +350 mV in steps of 87.5 mV.
+
+| parameter | in the model | taken from | levels |
+|---|---|---|---|
+| a, m_n, m_p | a, inversion_n, inversion_p | the generator's I_C2 / I_C1, by least squares in log | the nine fitted levels |
+| kappa (offset ratio) | kappa | I_C2 / I_C1 | VCTRL = VBIAS |
+| theta | gm_compression | the stage's Norton transconductance (gain over output resistance) against I_C2 | the nine fitted levels |
+| p | ro_exponent | the differential output resistance, from a test current into the outputs at 100 kHz, against I_C1 | the nine fitted levels |
+| output resistance | output_resistance | the same, differential | VCTRL = VBIAS |
+| input resistance and capacitance | input_resistance, input_capacitance | the differential input impedance at 100 kHz, through the fixture's 1 kOhm a side | VCTRL = VBIAS |
+| p0, s | pole, pole_exponent | the -3 dB bandwidth into 200 fF, less the output's own load pole | -350 and +350 mV |
+| B (gain constant) | b | the gain at 100 kHz, over kappa and the model's own ports and poles there | VCTRL = VBIAS |
+| input noise | input_noise | .noise at 200 kHz, source resistors silent | +350 mV |
+| swing | swing | the differential output with 200 mV of differential DC at the input | +350 mV |
 
 The command bench `model` (measure/model.py) simulates these blocks in one ngspice run of the
 whole circuit with the extracted core at the corner under test, fits the parameters
-(measure/modelfit.py), compiles the model with openvaf into the run folder, sweeps it over the
-same nine points, and prints gain_error_db, the largest difference between the two gains, for the
-model_agreement row (at most 1.0 dB at every corner). Only B is taken from the gain itself, at
-VCTRL = VBIAS, so the other eight points test the law. The transistors' bandwidth hardly moves
-over the control range, so the fitted exponent s is near zero. The model's noise is the density
-at maximum gain, so it reads low at lower gains.
+(measure/modelfit.py), compiles the model with openvaf into the run folder and holds it against
+the transistors at nine levels that no parameter was fitted on: the eight midpoints between
+fitted levels (+-43.75, +-131.25, +-218.75 and +-306.25 mV) and -328.125 mV, a quarter step
+above the minimum, where the floor terms bend the law. It prints gain_error_db, the largest
+difference between the two gains at 100 kHz over those nine levels, for the model_agreement row
+(at most 1.0 dB at every corner). In the `make cascade` run recorded in doc/cascade.md it read
+0.079 dB at tt, 0.185 at ss_cold, 0.073 at ss_hot, 0.147 at ff_cold and 0.081 at ff_hot. The
+transistors' bandwidth hardly moves over the control range, so the fitted exponent s is near
+zero. The model's noise is the density at maximum gain, so it reads low at lower gains.
 
 ## Verification
 
@@ -249,23 +274,42 @@ deck, and tested by known-answer cases under tests/.
 
 | bench | analysis | figures |
 |---|---|---|
-| ac | .ac at 100 kHz, 15 VCTRL points | span_db, gain_max_db, gain_min_db, lin_err_db |
+| ac | .ac at 100 kHz, 15 VCTRL points | span_db, gain_max_db, gain_min_db, lin_err_db, slope_db_per_v |
 | bw | .ac at maximum gain | bw_mhz |
 | noise | .noise at maximum gain, source resistors silent, and the five largest device contributions in its log | vn_in_nv at 200 kHz |
 | thd | .tran at 100 kHz, FFT of 5 whole periods after 5 of settling | thd_max_gain_db (400 mVpp out), thd_min_gain_db (400 mVpp in) |
-| cm | .tran at 9 VCTRL points, and with 400 mVpp out at maximum gain | cm_err_mv, the worse of the two |
+| cm | .tran at 9 VCTRL points, and with 400 mVpp out at maximum gain | cm_err_mv, the worse of the two, and cm_low_mv and cm_high_mv, the signed ends |
 | power | .tran at 9 VCTRL points, mean supply current | power_mw |
 | stability | .ac loop gain by Tian's method, VCTRL min, mid and max, on a copy of the top level with a series probe at each loop's break point | pm_*_deg, cm_loop_gain_db |
 | boost_tail | the same for the tail loop inside each vga_boost | pm_boost_tail_deg |
 | function | .tran from a supply ramp in two orders, 100 kHz tone, VCTRL stepped min, mid, max | span_db of the worse order |
-| offset | .tran and .ac of one mismatch sample (30 samples, fixed seeds) | cm_err_mv, vos_out_mv, span_db, gain at min, mid, max |
+| offset | .tran and .ac of one mismatch sample (30 samples, fixed seeds, at tt and at ss_cold) | cm_err_mv, vos_out_mv, vos_in_mv (vos_out_mv over the gain at maximum), span_db, gain at min and max |
+| ports | .ac at 10 and 100 kHz, VCTRL min, mid and max, from the sources and from a differential test current into the outputs | rin_kohm, cin_pf, rout_max_gain_kohm, rout_min_gain_kohm, all differential |
 | amplifiers | .tran at VCTRL min, mid and max | each amplifier's held node against its reference |
 | op | .tran at VCTRL min, mid and max, device table of sense copies held at the core devices' terminal voltages | triode Vov, Vds and margin, the floor of Vds = I_C2 R1 + c, T_F, I_M, amplifier outputs, vtoi margins |
 | vtoi | .tran at 15 VCTRL points | I_C2 / I_C1 span, best-line error, the fitted y, and ratio_mid (I_C2 / I_C1 at VCTRL = VBIAS) |
-| model | command bench: the blocks on transistors, the fit, and the compiled model over nine VCTRL points | gain_error_db and every model parameter |
+| model | command bench: the blocks on transistors, the fit, and the compiled model at nine unfitted VCTRL levels | gain_error_db and every model parameter |
 | startup | .tran from a forced zero-current state | the tracker's current against its settled value |
 | devices | .dc device sweeps | Early voltage of the output devices, lvt threshold |
 | core_gain | .ac at maximum gain (signoff/vga_core.toml) | core_gain_max_db |
+
+Every bench that takes a figure from .ac or .noise (ac, bw, noise, offset, ports and the
+model's transistor run) saves the operating point of each analysis (`.option keepopinfo`) and
+prints S_R - S_REF, D_R - V_T, DP - V_T and DN - V_T there. The measurement fails when any of
+them exceeds 5 mV, which no settled loop comes near (the amplifiers' offsets are about 0.4 mV
+sigma). Where ngspice's own operating point fails, it falls back to a transient from zero. Its
+default of 10 us leaves the replica loops unsettled, so each of these decks sets
+`optran 1 1 1 100n 150u 0`, and the .ac then linearises the end of a 150 us transient. At
+ss_cold, 15 of the 30 offset samples took 29 operating points that way, and the worst held node
+stood 1.26 mV off its reference (`signoff sim signoff/albvga.toml offset --corner tt,ss_cold -j 2`).
+
+The offset bench runs its 30 mismatch samples at ss_cold as well as at tt, for offset_span and
+offset_vos_input, because the gain constant B runs from 1.29 to 3.71 over the corners and the
+output offset grows with it. In the run above the output offset sigma at maximum gain was
+47.4 mV at tt and 100.7 mV at ss_cold, and referred to the input through the gain there
+2.07 mV and 1.65 mV. offset_vos (at most 60 mV) is the specification's row at tt alone, so
+ss_cold's 100.7 mV is recorded here and judged by no row. The smallest span of any sample was
+38.25 dB at tt and 43.15 dB at ss_cold.
 
 The op bench reads the triode pair and I_M through sense copies, devices of the bench held by
 voltage sources at the terminal voltages of the core's own devices, because the extraction of

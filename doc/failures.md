@@ -120,3 +120,14 @@ Figures from the model command bench (`signoff sim signoff/albvga.toml model`), 
 | With the output conductance written as (1 - phi) I_C1 + phi, a share phi that does not follow I_C1, the model missed by 0.70 dB at maximum gain at tt with phi and theta fitted by linear least squares, and by 0.50 dB at minimum gain at ff_cold with both fitted in log. | A linear fit weights the large currents, while the gain error in dB comes from the small ones. In log, the fixed share still left 0.26 to 0.37 dB of curvature at minimum gain, where I_C1 is largest. | The output conductance as a power of I_C1, go = c1^p (p = 0.94 to 0.96, with at most 0.06 dB of residual at every corner), and theta fitted in log. |
 | With the power law in place, the model missed by 0.26 dB at tt, 0.43 dB at ss_hot and 0.47 dB at ss_cold, worse than before. | a, m_n and m_p were fitted to I_C2 and I_C1 each, with one a for both pairs. One a cannot fit both pairs (a separate fit gives 2.34 and 2.49 per volt at tt), and the compromise left errors of opposite sign in c2 and c1, which add in the gain. | a, m_n and m_p fitted to the ratio I_C2 / I_C1, which is what the gain follows: 0.085 dB at tt, 0.070 at ss_hot, 0.158 at ff_cold and 0.067 at ff_hot. |
 | The first model bench refused ss_cold. | At VCTRL - VBIAS = -262.5 mV all three of ngspice's stepping methods failed, and the operating point came from its transient fallback. A fresh operating point at that level converges, so the failure comes from the state that the sweep leaves, and the fallback's point is not fully settled (I_C2 0.6 % low). | The bench accepts a fallback that finishes and prints which records rest on one; an error or a fallback that fails still fails the run. That point sets the worst error of ss_cold, 0.42 dB, against 0.24 dB or less at every other point of that corner. |
+| The model bench at ss_cold still took the record at -262.5 mV from the transient fallback, and that record read about 0.5 dB off the ac bench. | ngspice's transient fallback runs for 10 us from zero, and the replica loops' compensation needs far longer. | The fallback runs for 150 us (`optran 1 1 1 100n 150u 0`), and the bench fails when any held node of any operating point stands more than 5 mV off its reference. In the `make cascade` run recorded in doc/cascade.md the same three records took the fallback, and the transistor gains at -350, 0 and +350 mV agree with the ac bench at ss_cold within 0.01 dB. |
+| The model was held against the transistors at the nine levels at which theta and p were fitted. | The check shared its points with the fit. | The comparison runs at nine levels that no parameter was fitted on (the Model section of the README): 0.079 to 0.185 dB at the five corners. |
+
+## Operating points of the small-signal benches
+
+Figures from the offset bench (`signoff sim signoff/albvga.toml offset --corner tt,ss_cold -j 2`),
+vga_core extracted, 30 mismatch samples at each corner.
+
+| what failed | cause | fix |
+|---|---|---|
+| At ss_cold, 7 of 12 mismatch samples of the offset bench took their .ac operating point from ngspice's transient fallback. In one, S_R - S_REF was 26 mV, D_R - V_T 46 mV and V3 0.652 V instead of 0.44 V, and .ac read -61.7 dB at minimum gain, which offset_span passed as a 99 dB span. | The fallback's 10 us transient from zero leaves the replica loops far from their point, and no bench looked at the operating point behind its .ac or .noise. | Every .ac and .noise bench saves each operating point and fails above 5 mV on S_R - S_REF, D_R - V_T, DP - V_T or DN - V_T, and its fallback runs for 150 us. Now 15 of 30 samples take the fallback at ss_cold, the worst held node is 1.26 mV off, and the same sample reads -9.17 dB at minimum gain and a span of 43.5 dB. The forced fallback at ss_cold without mismatch gives the gain of a converged operating point within 0.002 dB at both ends of the control range. |
