@@ -5,7 +5,8 @@ albvga bandwidth at maximum gain
 .include benches/fixture.spice
 
 .control
-* A failed operating point falls back to a transient from zero; 150 us lets the replica loops settle.
+* ngspice falls back to a transient from zero where an operating point fails. Run it for 150 us
+* so that the replica loops settle.
 optran 1 1 1 100n 150u 0
 alter vctrl dc = 0.35
 ac dec 20 10k 200meg

@@ -6,7 +6,8 @@ albvga offset and common mode of one mismatch sample
 
 .control
 set appendwrite
-* A failed operating point falls back to a transient from zero; 150 us lets the replica loops settle.
+* ngspice falls back to a transient from zero where an operating point fails. Run it for 150 us
+* so that the replica loops settle.
 optran 1 1 1 100n 150u 0
 
 * settle at both ends of the control range

@@ -10,7 +10,8 @@ IZN 0 voutn dc 0 ac 0
 
 .control
 set appendwrite
-* A failed operating point falls back to a transient from zero; 150 us lets the replica loops settle.
+* ngspice falls back to a transient from zero where an operating point fails. Run it for 150 us
+* so that the replica loops settle.
 optran 1 1 1 100n 150u 0
 
 foreach level -0.35 0 0.35
