@@ -10,14 +10,10 @@ XMNR3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 
 XMNR4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS copies
-* same unit: one feeds the PMOS reference, two make IBP_VTOI, four make IBP_CORE, one biases the servo
+* same unit: one feeds the PMOS reference, two make IBP_VTOI, one biases the servo
 XMNP PREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNV1 IBP_VTOI IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNV2 IBP_VTOI IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI1 IBP_CORE IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI2 IBP_CORE IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI3 IBP_CORE IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI4 IBP_CORE IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNS TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS reference and copies, 2.5 uA units
@@ -30,11 +26,19 @@ XMPS IBN_SRC PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 XMPD IBN_DRN PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPBP IBN_BSTP PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPBN IBN_BSTN PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPI VREF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the resistor share of VREF
+XMPL NLD PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPM1 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two units of spare current into S_REF, which the follower's shunt takes back
 XMPM2 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* low-Vdsat NMOS mirror, 2.5 uA units
+* W = 4 um, L = 4 um: Vdsat about 0.11 V at ss_cold against 0.23 V for the IREF unit, so the
+* IBP_CORE sinks keep their saturation margin under the core's regular-pfet diode
+XMNL NLD NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNI1 IBP_CORE NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNI2 IBP_CORE NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNI3 IBP_CORE NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNI4 IBP_CORE NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input common-mode sense
 * W = 0.35 um, L = 110 um, about 100 kOhm each
@@ -42,24 +46,95 @@ XRS1 VINP VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 XRS2 VINN VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 
 * overdrive reference
-* VREF - G0 = Rb (I_PREF + (VDD - VREF) / Ra), 40 % of it from the supply. The supply share falls
-* at the slow corners, where the resistor share rises, so the pair's overdrive holds within a
-* few percent over the five corners
+* A current-mode bandgap. The amplifier holds BGA at BGB, so each branch carries
+* Vbe / R1 + VT ln(8) / R2 and Rb a 4/5 copy of it: VREF - G0 = (4/5) (Rb / R1) (Vbe + (R1 / R2) VT ln(8)).
+* That is a ratio of like res_high_po units times a junction voltage, so the supply does not enter
+* and the resistors' corner and temperature cancel in the ratio instead of against each other
+
+* junctions, one unit against eight, collectors and bases on VSS
+XQA VSS VSS BGA sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB1 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB2 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB3 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB4 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB5 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB6 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB7 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQB8 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* R2 and the two R1, units of about 22 kOhm
+* R1 / R2 = 13 sets the junction and VT shares so that VREF - G0 rises about 2 % from -40 C to
+* 85 C, which offsets the pair's overdrive falling against the servo's square-law figure when hot
+XR2 BGB BGE VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A1 BGA bga_1 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A2 bga_1 bga_2 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A3 bga_2 bga_3 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A4 bga_3 bga_4 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A5 bga_4 bga_5 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A6 bga_5 bga_6 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A7 bga_6 bga_7 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A8 bga_7 bga_8 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A9 bga_8 bga_9 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A10 bga_9 bga_10 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A11 bga_10 bga_11 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A12 bga_11 bga_12 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1A13 bga_12 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B1 BGB bgb_1 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B2 bgb_1 bgb_2 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B3 bgb_2 bgb_3 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B4 bgb_3 bgb_4 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B5 bgb_4 bgb_5 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B6 bgb_5 bgb_6 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B7 bgb_6 bgb_7 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B8 bgb_7 bgb_8 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B9 bgb_8 bgb_9 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B10 bgb_9 bgb_10 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B11 bgb_10 bgb_11 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B12 bgb_11 bgb_12 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+XR1B13 bgb_12 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
+
+* branch sources and the 4/5 copy into Rb and Rc, the servo leg unit
+XMBA1 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBA2 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBA3 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBA4 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBA5 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBB1 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBB2 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBB3 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBB4 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBB5 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBO1 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBO2 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBO3 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBO4 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Rb and Rc
+* Rb sets VREF - G0 near 0.18 V; Rc lifts G0 near 0.27 V, so the servo inputs leave its tail room
 XRVB1 VREF rvb_1 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 XRVB2 rvb_1 G0 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 XRVC1 G0 rvc_1 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
-* Rc lifts G0 near 0.28 V, so the servo inputs leave its tail room at ff_hot
 XRVC2 rvc_1 rvc_2 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 XRVC3 rvc_2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
-XRVA1 VDD rva_1 VSS sky130_fd_pr__res_high_po W=0.35 L=105
-* Ra, eight units of about 103 kOhm
-XRVA2 rva_1 rva_2 VSS sky130_fd_pr__res_high_po W=0.35 L=105
-XRVA3 rva_2 rva_3 VSS sky130_fd_pr__res_high_po W=0.35 L=105
-XRVA4 rva_3 rva_4 VSS sky130_fd_pr__res_high_po W=0.35 L=105
-XRVA5 rva_4 rva_5 VSS sky130_fd_pr__res_high_po W=0.35 L=105
-XRVA6 rva_5 rva_6 VSS sky130_fd_pr__res_high_po W=0.35 L=105
-XRVA7 rva_6 rva_7 VSS sky130_fd_pr__res_high_po W=0.35 L=105
-XRVA8 rva_7 VREF VSS sky130_fd_pr__res_high_po W=0.35 L=105
+
+* reference amplifier
+* lvt NMOS inputs of 64 um2 on BGB (the diode side) and BGA, whose common mode is one Vbe,
+* 0.54 to 0.80 V over the corners; the low-Vdsat tail keeps 0.1 V of margin at ff_hot
+XMBI1 BGD BGB BGT VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBI2 BGG BGA BGT VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBL1 BGD BGD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBL2 BGG BGD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBT BGT NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCB BGG VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* reference start-up
+* A trickle into BGA keeps BGA above BGB while the junctions are off, so the amplifier pulls the
+* sources on from any low state. MBK pulls BGG down until BGA reaches a threshold, which covers
+* the range where the amplifier's inputs are still off
+XMBF BGA PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU BGS PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBS BGS BGA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBK BGG BGS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * overdrive pair
 * the W/L of the S_REF tracker at four times its area, so their Vth mismatch moves the overdrive
@@ -161,11 +236,36 @@ cw_g0 G0 VSS 2f
 cw_rvb_1 rvb_1 VSS 1f
 cw_rvc_1 rvc_1 VSS 1f
 cw_rvc_2 rvc_2 VSS 1f
-cw_rva_1 rva_1 VSS 1f
-cw_rva_2 rva_2 VSS 1f
-cw_rva_3 rva_3 VSS 1f
-cw_rva_4 rva_4 VSS 1f
-cw_rva_5 rva_5 VSS 1f
-cw_rva_6 rva_6 VSS 1f
-cw_rva_7 rva_7 VSS 1f
+cw_nld NLD VSS 5f
+cw_bga BGA VSS 5f
+cw_bgb BGB VSS 5f
+cw_bge BGE VSS 5f
+cw_bgg BGG VSS 10f
+cw_bgd BGD VSS 2f
+cw_bgt BGT VSS 2f
+cw_bgs BGS VSS 2f
+cw_bga_1 bga_1 VSS 1f
+cw_bga_2 bga_2 VSS 1f
+cw_bga_3 bga_3 VSS 1f
+cw_bga_4 bga_4 VSS 1f
+cw_bga_5 bga_5 VSS 1f
+cw_bga_6 bga_6 VSS 1f
+cw_bga_7 bga_7 VSS 1f
+cw_bga_8 bga_8 VSS 1f
+cw_bga_9 bga_9 VSS 1f
+cw_bga_10 bga_10 VSS 1f
+cw_bga_11 bga_11 VSS 1f
+cw_bga_12 bga_12 VSS 1f
+cw_bgb_1 bgb_1 VSS 1f
+cw_bgb_2 bgb_2 VSS 1f
+cw_bgb_3 bgb_3 VSS 1f
+cw_bgb_4 bgb_4 VSS 1f
+cw_bgb_5 bgb_5 VSS 1f
+cw_bgb_6 bgb_6 VSS 1f
+cw_bgb_7 bgb_7 VSS 1f
+cw_bgb_8 bgb_8 VSS 1f
+cw_bgb_9 bgb_9 VSS 1f
+cw_bgb_10 bgb_10 VSS 1f
+cw_bgb_11 bgb_11 VSS 1f
+cw_bgb_12 bgb_12 VSS 1f
 .ends vga_bias

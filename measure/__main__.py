@@ -13,7 +13,7 @@ from measure.noisedevices import block_shares, largest, read_contributions
 from measure.offsets import AMPLIFIERS, amplifier_offsets
 from measure.rawfile import RawFileError, read_raw
 from measure.showtable import instance, read_show, saturation_margins
-from measure.startup import settle_time
+from measure.startup import release_index, settle_time
 from measure.stats import worst_distance, worst_high, worst_low
 from measure.thd import thd_db
 from measure.triode import floor_fit, overdrive, triode_margin
@@ -269,6 +269,19 @@ def bench_vtoi():
     show("y_p", end_y(ic1[0] / ic1[-1], FLOOR_C1))
 
 
+# the four IBP_CORE sinks in vga_bias, which set I_M through the core's diode
+I_M_SINKS = tuple(f"m.xdut.xbias.xmni{unit}" for unit in range(1, 5))
+
+
+def i_m_source_margin(devices):
+    """Smallest |Vds| - |Vdsat| of I_M's source sinks, in volts; each sink must be listed once."""
+    margins = []
+    for name in I_M_SINKS:
+        sink = instance(devices, name)
+        margins.append(abs(sink["vds"]) - abs(sink["vdsat"]))
+    return min(margins)
+
+
 # operating points at three control levels
 def bench_op():
     levels = plots_of("op_dc.raw", 3)
@@ -277,6 +290,7 @@ def bench_op():
     worst_vtoi = (np.inf, "")
     amplifier_low = amplifier_high = np.inf
     overdrives, currents, pair_vds, resistor_drops = [], [], [], []
+    source_margins = []
 
     for index, (label, level, signal) in enumerate(zip(("min", "mid", "max"), levels, signals)):
         devices = read_show(os.path.join(folder, f"show_{index}"))
@@ -304,6 +318,10 @@ def bench_op():
         for side in ("p", "n"):
             show(f"i_m_{side}_{label}_ua", abs(instance(devices, f"m.xsensem{side}")["id"]) * 1e6)
 
+        # I_M's source in saturation
+        source_margins.append(i_m_source_margin(devices))
+        show(f"i_m_source_margin_{label}_mv", source_margins[-1] * 1000)
+
         # amplifier outputs against their range
         supply = settled_mean(level, level["v(vdd)"])
         for node in ("v3", "vc_r", "vcp", "vcn"):
@@ -330,28 +348,35 @@ def bench_op():
     show("vds_floor_abs_mv", abs(floor) * 1000)
     show("r1_floor_mv", floor_fit(currents, resistor_drops)[1] * 1000)
 
+    show("i_m_source_margin_mv", min(source_margins) * 1000)
     show("ea_out_low_margin_mv", amplifier_low * 1000)
     show("ea_out_high_margin_mv", amplifier_high * 1000)
     print(f"worst generator device: {worst_vtoi[1]}")
     show("vtoi_margin_mv", worst_vtoi[0] * 1000)
 
 
-# bias start-up from a forced zero-current state
+# bias start-up from the loops' own zero-current state
 def bench_startup():
     settled = plots_of("startup_op.raw", 1)[0]
     record = plots_of("startup.raw", 1)[0]
-    target = scalar(settled, "tracker")
     time = np.real(record["time"])
-    tracker = np.real(record["tracker"])
-    s_ref = np.real(record["s_ref"])
-    if target <= 0:
-        raise ValueError("the settled tracker current is not positive")
+    release = release_index(time, np.real(record["held"]))
+    show("release_us", time[release] * 1e6)
 
-    show("tracker_settled_ua", target * 1e6)
-    show("tracker_initial_ua", abs(tracker[0]) * 1e6)
-    show("tracker_ratio", tracker[-1] / target)
+    # each self-set current: nothing while held, its operating point after release
+    for name in ("tracker", "reference"):
+        target = scalar(settled, name)
+        values = np.real(record[name])
+        if target <= 0:
+            raise ValueError(f"the settled {name} current is not positive")
+        show(f"{name}_settled_ua", target * 1e6)
+        show(f"{name}_initial_ua", abs(values[release]) * 1e6)
+        show(f"{name}_ratio", values[-1] / target)
+        settled_at = settle_time(time[release:], values[release:], target, 0.01)
+        show(f"{name}_settle_us", (settled_at - time[release]) * 1e6)
+
+    s_ref = np.real(record["s_ref"])
     show("s_ref_error_mv", (s_ref[-1] - scalar(settled, "s_ref")) * 1000)
-    show("settle_us", settle_time(time, tracker, target, 0.01) * 1e6)
 
 
 # early voltage of the output devices against their current

@@ -54,13 +54,18 @@ def ascii_raw(plotname, names, rows):
 
 
 def write_startup_case(folder, final_current):
-    (folder / "startup_op.raw").write_text(ascii_raw("Operating Point", ["tracker", "s_ref"], [[4e-6, 1.15]]))
+    # the hold ends at 2 us; the tracker settles with 1 us and the reference with 0.5 us
+    (folder / "startup_op.raw").write_text(ascii_raw("Operating Point", ["tracker", "reference", "s_ref"],
+                                                     [[4e-6, 3e-6, 1.15]]))
     rows = []
     for step in range(200):
         time = step * 1e-7
-        current = final_current * (1 - 2.718281828 ** (-time / 1e-6))
-        rows.append([time, current, 1.15 * current / 4e-6])
-    (folder / "startup.raw").write_text(ascii_raw("Transient Analysis", ["time", "tracker", "s_ref"], rows))
+        free = max(time - 2e-6, 0.0)
+        current = final_current * (1 - 2.718281828 ** (-free / 1e-6))
+        reference = 3e-6 * (1 - 2.718281828 ** (-free / 0.5e-6))
+        rows.append([time, 1.0 if time <= 2e-6 + 1e-12 else 0.0, current, reference, 1.15 * current / 4e-6])
+    (folder / "startup.raw").write_text(ascii_raw("Transient Analysis",
+                                                  ["time", "held", "tracker", "reference", "s_ref"], rows))
 
 
 def test_startup_from_zero_reaches_its_operating_point(monkeypatch, tmp_path, capsys):
@@ -68,9 +73,13 @@ def test_startup_from_zero_reaches_its_operating_point(monkeypatch, tmp_path, ca
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["startup"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["release_us"]) == pytest.approx(2.0)
     assert float(printed["tracker_initial_ua"]) == 0.0
+    assert float(printed["reference_initial_ua"]) == 0.0
     assert float(printed["tracker_ratio"]) == pytest.approx(1.0, abs=1e-6)
-    assert float(printed["settle_us"]) == pytest.approx(4.7, abs=0.1)
+    assert float(printed["reference_ratio"]) == pytest.approx(1.0, abs=1e-6)
+    assert float(printed["tracker_settle_us"]) == pytest.approx(4.7, abs=0.1)
+    assert float(printed["reference_settle_us"]) == pytest.approx(2.35, abs=0.1)
 
 
 def test_startup_that_ends_elsewhere_fails(monkeypatch, tmp_path, capsys):
@@ -78,3 +87,11 @@ def test_startup_that_ends_elsewhere_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["startup"]) == 1
     assert "settling band" in capsys.readouterr().err
+
+
+def test_startup_without_its_hold_record_fails(monkeypatch, tmp_path, capsys):
+    write_startup_case(tmp_path, 4e-6)
+    text = (tmp_path / "startup.raw").read_text().replace("\theld\t", "\tother\t")
+    (tmp_path / "startup.raw").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["startup"]) != 0

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.startup import settle_time
+from measure.startup import release_index, settle_time
 
 
 def test_exponential_settles_at_its_known_time():
@@ -33,3 +33,32 @@ def test_record_stuck_at_zero_fails():
 def test_garbled_records_fail(time, values):
     with pytest.raises(ValueError):
         settle_time(time, values, 1.0, 0.01)
+
+
+def test_release_is_the_last_held_point():
+    print("hold released between 20 us and 20.1 us")
+    time = np.linspace(0, 40e-6, 401)
+    held = np.where(time <= 20e-6, 1.0, 0.0)
+    index = release_index(time, held)
+    assert time[index] == pytest.approx(20e-6)
+    assert held[index + 1] == 0.0
+
+
+@pytest.mark.parametrize("held, message", [
+    ([0.0, 1.0, 0.0, 0.0], "does not start"),
+    ([1.0, 1.0, 1.0, 1.0], "never released"),
+    ([1.0, 0.0, 1.0, 0.0], "asserted again"),
+])
+def test_holds_that_are_not_one_clean_release_fail(held, message):
+    with pytest.raises(ValueError, match=message):
+        release_index([0.0, 1.0, 2.0, 3.0], held)
+
+
+@pytest.mark.parametrize("time, held", [
+    ([0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 0.0]),
+    ([0.0, 1.0], [1.0, 0.0, 0.0]),
+])
+def test_garbled_hold_records_fail(time, held):
+    with pytest.raises(ValueError):
+        release_index(time, held)
