@@ -47,7 +47,7 @@ XRS2 VINN VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 
 * overdrive reference
 * A current-mode bandgap. The amplifier holds BGA at BGB, so each branch carries
-* Vbe / R1 + VT ln(8) / R2 and Rb a 4/5 copy of it: VREF - G0 = (4/5) (Rb / R1) (Vbe + (R1 / R2) VT ln(8)).
+* Vbe / R1 + VT ln(8) / R2 and Rb a 5/6 copy of it: VREF - G0 = (5/6) (Rb / R1) (Vbe + (R1 / R2) VT ln(8)).
 * That is a ratio of like res_high_po units times a junction voltage, so the supply does not enter
 * and the resistors' corner and temperature cancel in the ratio instead of against each other
 
@@ -93,21 +93,24 @@ XR1B11 bgb_10 bgb_11 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 XR1B12 bgb_11 bgb_12 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 XR1B13 bgb_12 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 
-* branch sources and the 4/5 copy into Rb and Rc, the servo leg unit
+* branch sources and the 5/6 copy into Rb and Rc, the servo leg unit
 XMBA1 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBA2 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBA3 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBA4 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBA5 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBA6 BGA BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBB1 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBB2 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBB3 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBB4 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBB5 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBB6 BGB BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBO1 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBO2 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBO3 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBO4 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBO5 VREF BGG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Rb and Rc
 * Rb sets VREF - G0 near 0.18 V; Rc lifts G0 near 0.27 V, so the servo inputs leave its tail room
