@@ -3,7 +3,7 @@
 + IBP_CORE IBN_SRC IBN_DRN IBN_BSTP IBN_BSTN SERVO_OUT SERVO_IN FOLLOWER_OUT FOLLOWER_IN
 
 * reference diode, four 2.5 uA units
-* W = 1 um, L = 4 um: Vov near 0.25 V at 2.5 uA, long for matching
+* W = 1 um, L = 4 um: Vov near 0.3 V at 2.5 uA, long for matching
 XMNR1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,7 +17,7 @@ XMNV2 IBP_VTOI IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2
 XMNS TAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS reference and copies, 2.5 uA units
-* W = 4 um, L = 2 um keeps Vov near 0.2 V
+* W = 4 um, L = 2 um keeps Vov near 0.16 V at tt
 XMPR PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPV1 IBN_VTOI PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPV2 IBN_VTOI PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,13 +27,14 @@ XMPD IBN_DRN PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.5
 XMPBP IBN_BSTP PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPBN IBN_BSTN PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPL NLD PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPM1 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two units of spare current into S_REF, which the follower's shunt takes back
+XMPM1 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPM2 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * low-Vdsat NMOS mirror, 2.5 uA units
-* W = 4 um, L = 4 um: Vdsat about 0.11 V at ss_cold against 0.23 V for the IREF unit, so the
-* IBP_CORE sinks keep their saturation margin under the core's regular-pfet diode
+* W = 8 um, L = 4 um: Vdsat about 0.08 V at ss_cold against 0.23 V for the IREF unit, so the
+* IBP_CORE sinks keep their saturation margin under the core's regular-pfet diode; fed by a PREF
+* copy because the IREF diode is another unit
 XMNL NLD NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNI1 IBP_CORE NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNI2 IBP_CORE NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -41,7 +42,7 @@ XMNI3 IBP_CORE NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16
 XMNI4 IBP_CORE NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input common-mode sense
-* W = 0.35 um, L = 110 um, about 100 kOhm each
+* W = 0.35 um, L = 110 um, about 108 kOhm each
 XRS1 VINP VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 XRS2 VINN VCMIN VSS sky130_fd_pr__res_high_po W=0.35 L=110
 
@@ -63,7 +64,7 @@ XQB7 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQB8 VSS VSS BGE sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * R2 and the two R1, units of about 22 kOhm
-* R1 / R2 = 13 sets the junction and VT shares so that VREF - G0 rises about 2 % from -40 C to
+* R1 / R2 = 13 sets the junction and VT shares so that VREF - G0 rises about 5 % from -40 C to
 * 85 C, which offsets the pair's overdrive falling against the servo's square-law figure when hot
 XR2 BGB BGE VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 XR1A1 BGA bga_1 VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
@@ -122,7 +123,8 @@ XRVC3 rvc_2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=21.9
 
 * reference amplifier
 * lvt NMOS inputs of 64 um2 on BGB (the diode side) and BGA, whose common mode is one Vbe,
-* 0.54 to 0.80 V over the corners; the low-Vdsat tail keeps 0.1 V of margin at ff_hot
+* 0.60 to 0.82 V over the corners; W = 16 um, L = 4 um keeps their Vgs low enough that the
+* low-Vdsat tail holds at ss_hot, where BGA sits lowest against their threshold
 XMBI1 BGD BGB BGT VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBI2 BGG BGA BGT VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMBL1 BGD BGD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -165,26 +167,26 @@ XMFB4 SB PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 p
 
 * servo amplifier
 * lvt NMOS pair of 64 um2 each, whose offset counts twice in the overdrive; lvt so the tail holds at
-* ff_hot, where SA and SB sit lowest; the loads repeat the
-* leg unit at about the same current, so SERVO_OUT sits at the diode's level
+* ff_hot, where SA and SB sit lowest; the loads repeat the leg unit at about the same current, so
+* SERVO_OUT sits at the diode's level
 XMS1 OA SB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS2 SERVO_OUT SA TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSL1 OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSL2 SERVO_OUT OA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCS SERVO_OUT VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * dominant pole of the servo, to VDD as the leg gates follow the supply
+XCS SERVO_OUT VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * S_REF tracker, a flipped voltage follower
-* MTK is one unit of the overdrive pair and carries exactly MRB's current from the FOLLOWER
-* sinks; MSH takes whatever else reaches S_REF (R1's I_C2 and the spare), so I_C2 does not
-* move the tracker's overdrive
+* MTK has MRB's W/L at a quarter of its area and the input pair's L = 2 um, and carries a copy of
+* MRB's current from the FOLLOWER sinks; MSH takes whatever else reaches S_REF (R1's I_C2 and the
+* spare), so I_C2 does not move the tracker's overdrive
 XMTK FOLLOWER_OUT VCMIN S_REF S_REF sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* MSH lvt, so FOLLOWER stays low and MTK keeps its drain room at ff_hot
 XMSH S_REF FOLLOWER_IN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt, so FOLLOWER stays low and MTK keeps its drain room at ff_hot
 XCF FOLLOWER_OUT VSS sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-XCM FOLLOWER_OUT S_REF sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 * about 3 pF across MSH splits the follower's poles: FOLLOWER dominates and the S_REF pole moves
 * past the crossover. Without it the loop had 21 deg at tt and pulled the replica loops down too
+XCM FOLLOWER_OUT S_REF sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 
 * tracker current
 * one leg into a one-unit diode, four sink units: MRB's current; W = 4 um, L = 8 um for matching
@@ -206,9 +208,9 @@ XMFS1 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.5
 XMFS2 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFS3 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFS4 S_REF PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2A IC2 IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pfet lvt, two diode units and four copies, so the copies hold with 0.25 V at ss_cold; L = 2 um
 * keeps the copy within a few percent while its Vsd runs from 0.2 V to 1 V
+XMC2A IC2 IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC2B IC2 IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC2S1 S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC2S2 S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -217,7 +219,7 @@ XMC2S4 S_REF IC2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd
 
 * R1
 * the generator's own I_C2 output sinks R1's current at V_T, so no copy sits between I_C2 and Vds;
-* W = 1.41 um, L = 48 um sets Vds = I_C2 R1 near 180 mV at maximum gain, tt
+* W = 1.41 um, L = 48 um sets Vds = I_C2 R1 near 190 mV at maximum gain, tt
 XR1 S_REF V_T VSS sky130_fd_pr__res_high_po W=1.41 L=48
 
 * wire loads
