@@ -135,11 +135,13 @@ XCB BGG VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * reference start-up
 * A trickle into BGA keeps BGA above BGB while the junctions are off, so the amplifier pulls the
 * sources on from any low state. MBK pulls BGG down until BGA reaches a threshold, which covers
-* the range where the amplifier's inputs are still off
+* the range where the amplifier's inputs are still off. MBKL bounds that pull to one 2.5 uA unit,
+* which left the operating point to Newton's method at more corners than an unbounded switch
 XMBF BGA PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBU BGS PREF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBS BGS BGA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBK BGG BGS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBK BGG BGS BGK VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBKL BGK NLD VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * overdrive pair
 * the W/L of the S_REF tracker at four times its area, so their Vth mismatch moves the overdrive
@@ -249,6 +251,7 @@ cw_bgg BGG VSS 10f
 cw_bgd BGD VSS 2f
 cw_bgt BGT VSS 2f
 cw_bgs BGS VSS 2f
+cw_bgk BGK VSS 1f
 cw_bga_1 bga_1 VSS 1f
 cw_bga_2 bga_2 VSS 1f
 cw_bga_3 bga_3 VSS 1f
