@@ -120,3 +120,53 @@ Figures from the model command bench (`signoff sim signoff/albvga.toml model`), 
 | With the output conductance written as (1 - phi) I_C1 + phi, a share phi that does not follow I_C1, the model missed by 0.70 dB at maximum gain at tt with phi and theta fitted by linear least squares, and by 0.50 dB at minimum gain at ff_cold with both fitted in log. | A linear fit weights the large currents, while the gain error in dB comes from the small ones. In log, the fixed share still left 0.26 to 0.37 dB of curvature at minimum gain, where I_C1 is largest. | The output conductance as a power of I_C1, go = c1^p (p = 0.94 to 0.96, with at most 0.06 dB of residual at every corner), and theta fitted in log. |
 | With the power law in place, the model missed by 0.26 dB at tt, 0.43 dB at ss_hot and 0.47 dB at ss_cold, worse than before. | a, m_n and m_p were fitted to I_C2 and I_C1 each, with one a for both pairs. One a cannot fit both pairs (a separate fit gives 2.34 and 2.49 per volt at tt), and the compromise left errors of opposite sign in c2 and c1, which add in the gain. | a, m_n and m_p fitted to the ratio I_C2 / I_C1, which is what the gain follows: 0.085 dB at tt, 0.070 at ss_hot, 0.158 at ff_cold and 0.067 at ff_hot. |
 | The first model bench refused ss_cold. | At VCTRL - VBIAS = -262.5 mV all three of ngspice's stepping methods failed, and the operating point came from its transient fallback. A fresh operating point at that level converges, so the failure comes from the state that the sweep leaves, and the fallback's point is not fully settled (I_C2 0.6 % low). | The bench accepts a fallback that finishes and prints which records rest on one; an error or a fallback that fails still fails the run. That point sets the worst error of ss_cold, 0.42 dB, against 0.24 dB or less at every other point of that corner. |
+
+## Fourth edition: the overdrive reference and I_M's source
+
+The triode overdrive is now set by a current-mode bandgap in vga_bias. Its amplifier holds the
+two junction nodes equal, so each branch carries Vbe / R1 + VT ln(8) / R2, and five sixths of that
+current through Rb gives VREF - G0. Every resistor is the same res_high_po unit, so the figure is
+a resistor ratio times a junction voltage and neither VDD nor the resistors' absolute value
+enters. The op bench then reads the pair's overdrive at 341.2 to 351.2 mV over the five corners
+and the six crossings (`signoff sim signoff/albvga.toml op` and `signoff sim crossings/albvga.toml
+op`, one corner each, vga_core extracted).
+
+| what failed | cause | fix |
+|---|---|---|
+| The overdrive ran from 272 mV (ss, 85 C, resistors low) to 421 mV (ff, -40 C, resistors high) over the six crossings (op). | VREF - G0 took 40 percent from VDD to cancel the resistors' spread at the five corners, so a supply or a resistor corner that moved alone shifted it. | The bandgap reference above. |
+| With the servo's square-law relation alone, a constant VREF - G0 still gives a pair overdrive about 6 percent lower at 85 C than at -40 C (op, ratio of the pair's overdrive to 2 (VREF - G0): 0.89 to 0.96). | The overdrive pair nears moderate inversion when hot, and the pair's threshold differs from the tracker's. | R1 / R2 = 13, so VREF - G0 rises about 5 percent from -40 C to 85 C. |
+| The reference amplifier's tail sat in triode at the hot corners with W = 8 um, L = 8 um inputs (tail node 0.10 to 0.13 V against 0.16 V of Vdsat, a diagnostic deck of vga_bias alone). | The input common mode is one Vbe, about 0.60 V when hot. | Inputs at W = 16 um, L = 4 um and a W = 8 um, L = 4 um tail unit: at least 34 mV of margin at ss_hot. |
+| The first cut, a 4/5 copy, gave 320.9 to 331.6 mV (op, eleven corners). | Under the upper half of the window, which THD at minimum gain needs. | A 5/6 copy: 341.2 to 351.2 mV. |
+| The operating point fell back to ngspice's transient op with the reference in its zero-current state at ss_cold (start-up bench). | The bench held the loops with switches, whose hysteresis defeated Newton's method, and the fallback then ended in the held state. | Smooth conductances for the hold, with the transient starting from the held operating point. |
+| With an unbounded start-up pull on BGG, op fell back to the transient op at tt, ss_hot and ss_cold_high_supply (a diagnostic op at the three control levels). | The strong pull and the high-gain sense node. | The pull is bounded to one 2.5 uA unit (MBKL). The op bench still needs the fallback at ss_cold (2 of its initial operating points), ss_cold_high_supply (4) and ff_cold_passives_high (4), where the settled 20 us transient that follows gives its figures. |
+| XMNI1 to 4, W = 1 um, L = 4 um, had 3.2 mV of Vds - Vdsat at ss_cold under the core's regular-pfet diode. | Vdsat of 0.23 V at 2.5 uA. | A PREF-fed diode and four sinks of W = 8 um, L = 4 um (Vdsat about 0.08 V at ss_cold): at least 154.2 mV at every corner and crossing (op, i_m_source_margin_mv). |
+
+The reference loop, opened at BGG by Tian's method in a diagnostic deck of vga_bias alone, has 41
+to 46 dB of gain and 71 to 78 degrees of phase margin at tt, ss_cold, ss_hot, ff_cold, ff_hot and
+ff, 1.62 V, 85 C. The stability bench does not probe this loop yet.
+
+The start-up bench holds the servo output and the reference amplifier's output at VDD with the
+supply up, releases them at 20 us, and shows both self-set currents leaving zero: at most 1.3 nA
+while held and within 0.01 percent of their operating points at 100 us, at every corner and
+crossing (`signoff sim ... startup`, one corner each).
+
+What the lower overdrive at the crossings costs:
+
+| row | crossing | before | now | cause |
+|---|---|---|---|---|
+| op_triode_margin | ff, 1.98 V, -40 C, resistors high | 78.3 mV | 24.1 mV | Vds at maximum gain is I_C2 R1 = 268 mV there; R1 is 12.5 percent high and I_C2 does not follow it, and the former 421 mV of overdrive hid it |
+| op_triode_margin | ss, 1.98 V, -40 C | 85.1 mV | 48.5 mV | the same, Vds 241 mV |
+| thd_max_gain | ff, 1.98 V, 85 C, resistors high | -64.67 dB | -40.19 dB | S_REF sits lower with the overdrive (0.95 V), so V_T falls to 0.74 V at maximum gain and ea_drain rails (VC_R 13 mV); the replica drain leaves V_T by 8.3 mV |
+
+Both causes are outside vga_bias's overdrive: Vds follows R1's absolute value because I_C2 comes
+from IREF, and the fold needs more room between V_T and FP at ff, 85 C. A unit current for the
+generator made as a voltage over a res_high_po unit (the bandgap's own current can serve) would
+make Vds a resistor ratio as well, and is not built.
+
+Two crossing findings were run again on this reference. The amplifiers bench at ss, 1.62 V,
+-40 C, resistors low (`signoff sim crossings/albvga.toml amplifiers --corner ss_cold_passives_low
+--samples 30`) now refuses one sample of 30 instead of three: sample 24 still moves 9.83 mV over
+the last half at VCTRL mid. Its operating point came from ngspice's transient fallback, which left
+S_R 30 mV and D_R 85 mV off, and the replica loops were still settling D_R at 20 us while S_REF and
+V_T had settled. The amplifier floor at ff, 1.98 V, 85 C, resistors high reads -187.2 mV, against
+-174.5 mV with the former 412 mV of overdrive, for the fold headroom given in the table above.
