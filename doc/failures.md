@@ -130,6 +130,9 @@ a resistor ratio times a junction voltage and neither VDD nor the resistors' abs
 enters. The op bench then reads the pair's overdrive at 341.2 to 351.2 mV over the five corners
 and the six crossings (`signoff sim signoff/albvga.toml op` and `signoff sim crossings/albvga.toml
 op`, one corner each, vga_core extracted).
+THD at minimum gain then reads -42.50 to -44.37 dB at the five corners and the six crossings
+(`signoff sim ... thd`, one corner each), against -39.54 dB at ss, 1.62 V, 85 C, resistors low
+with the former reference.
 
 | what failed | cause | fix |
 |---|---|---|
