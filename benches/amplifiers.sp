@@ -6,6 +6,9 @@ albvga amplifier offsets in the loop
 .control
 set appendwrite
 
+* A failed operating point falls back to a transient from zero; 150 us lets the replica loops settle.
+optran 1 1 1 100n 150u 0
+
 * settle at each control level, keep every held node and its reference
 foreach level -0.35 0 0.35
   alter vctrl dc = $level

@@ -21,6 +21,9 @@ XSENSEMN smn_d sm_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=
 
 .control
 set appendwrite
+
+* A failed operating point falls back to a transient from zero; 150 us lets the replica loops settle.
+optran 1 1 1 100n 150u 0
 save all @r.xdut.xbias.xr1.rbody[i]
 
 * settle at each level, keep the levels, R1's current and the device table
