@@ -19,6 +19,20 @@ ESMN_D smn_d 0 xdut.xcore.fn 0 1
 XSENSEMP smp_d sm_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XSENSEMN smn_d sm_g vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
+* sense copies of one unit of each fold device: XMFP, XMFN and the replica's XMFR
+ESFP_D sfp_d 0 xdut.xcore.fp 0 1
+ESFP_G sfp_g 0 xdut.vcp 0 1
+ESFP_S sfp_s 0 xdut.dp 0 1
+XSENSEFP sfp_d sfp_g sfp_s sfp_s sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ESFN_D sfn_d 0 xdut.xcore.fn 0 1
+ESFN_G sfn_g 0 xdut.vcn 0 1
+ESFN_S sfn_s 0 xdut.dn 0 1
+XSENSEFN sfn_d sfn_g sfn_s sfn_s sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ESFR_D sfr_d 0 xdut.xcore.rrem 0 1
+ESFR_G sfr_g 0 xdut.vc_r 0 1
+ESFR_S sfr_s 0 xdut.d_r 0 1
+XSENSEFR sfr_d sfr_g sfr_s sfr_s sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 .control
 set appendwrite
 save all @r.xdut.xbias.xr1.rbody[i]

@@ -55,6 +55,11 @@ CLN voutn 0 200f
 set appendwrite
 set probes = ( svn svp v3 vcr vcp vcn cm servo follower )
 set loops = ( vtoi_n vtoi_p ea_source ea_drain boost boost cmfb bias_servo bias_follower )
+set modes = ( cm dm )
+
+* counters live in the constant plot, so every analysis's plot sees them
+let index = 1
+let position = 1
 
 * open one loop at a time at VCTRL minimum, mid and maximum
 foreach level -0.35 0 0.35
@@ -80,6 +85,37 @@ foreach level -0.35 0 0.35
     alter i.xdut.i$probe acmag = 0
 
     let index = index + 1
+  end
+
+  * both boost loops at once, common mode then differential mode
+  let position = 1
+  foreach phase 0 180
+    set mode = $modes[$&position]
+
+    * voltage injection, VCN in phase or in anti-phase with VCP
+    alter v.xdut.vvcp acmag = 1
+    alter v.xdut.vvcn acmag = 1
+    alter v.xdut.vvcn acphase = $phase
+    ac dec 20 10 1g
+    let probe_driver = v(xdut.d_vcp)
+    let probe_load = v(xdut.l_vcp)
+    let loop_boost_$mode = 1
+    write stability.raw probe_driver probe_load loop_boost_$mode
+    alter v.xdut.vvcp acmag = 0
+    alter v.xdut.vvcn acmag = 0
+    alter v.xdut.vvcn acphase = 0
+
+    * current injection, the same way
+    alter i.xdut.ivcp acmag = 1
+    alter i.xdut.ivcn acmag = 1
+    alter i.xdut.ivcn acphase = $phase
+    ac dec 20 10 1g
+    let probe_current = i(v.xdut.vvcp)
+    write stability.raw probe_current
+    alter i.xdut.ivcp acmag = 0
+    alter i.xdut.ivcn acmag = 0
+    alter i.xdut.ivcn acphase = 0
+    let position = position + 1
   end
 end
 .endc

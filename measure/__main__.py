@@ -59,6 +59,30 @@ def bench_ac():
         show(name, figures[name])
 
 
+# gain law at the two edges of the input common-mode window
+WINDOW_COMMON_MODES = (0.30, 0.40)
+
+
+def bench_window():
+    plots = plots_of("window.raw", 15 * len(WINDOW_COMMON_MODES))
+    spans, maxima = [], []
+    for position, common in enumerate(WINDOW_COMMON_MODES):
+        sweep = plots[15 * position:15 * (position + 1)]
+        if any(abs(scalar(plot, "vcm_dc") - common) > 1e-6 for plot in sweep):
+            raise RawFileError(f"window.raw does not hold 15 records at {common * 1000:.0f} mV "
+                               "of input common mode in its place")
+        control = [scalar(plot, "vctrl_dc") for plot in sweep]
+        gain_db = [20 * np.log10(differential_gain(plot)[0]) for plot in sweep]
+        figures = gain_law(control, gain_db)
+        label = f"{common * 1000:.0f}mv"
+        for name in ("span", "gain_max", "gain_min", "lin_err"):
+            show(f"{name}_{label}_db", figures[f"{name}_db"])
+        spans.append(figures["span_db"])
+        maxima.append(figures["gain_max_db"])
+    show("span_db", worst_low(spans))
+    show("gain_max_db", worst_low(maxima))
+
+
 # bandwidth at maximum gain
 def bench_bw():
     plot = plots_of("bw.raw")[0]
@@ -178,8 +202,8 @@ def bench_amplifiers():
 
 # phase margin of every loop
 def bench_stability():
-    # three control levels, nine break points, two injections each
-    plots = plots_of("stability.raw", 54)
+    # three control levels, nine break points and both boosts together in two modes, two injections each
+    plots = plots_of("stability.raw", 66)
     margins = {}
     cm_gains = []
     for voltage_run, current_run in zip(plots[0::2], plots[1::2]):
@@ -196,6 +220,14 @@ def bench_stability():
     for name in ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "cmfb", "bias_servo", "bias_follower"):
         if name not in margins:
             raise RawFileError(f"stability.raw has no record of loop {name}")
+        show(f"pm_{name}_deg", min(margins[name]))
+
+    # boost loops driven together, each mode at every control level
+    for name in ("boost_cm", "boost_dm"):
+        if len(margins.get(name, [])) != 3:
+            raise RawFileError(f"stability.raw does not hold three records of loop {name}")
+        for label, margin in zip(("min", "mid", "max"), margins[name]):
+            show(f"pm_{name}_{label}_deg", margin)
         show(f"pm_{name}_deg", min(margins[name]))
     show("cm_loop_gain_db", worst_low(cm_gains))
 
@@ -269,12 +301,26 @@ def bench_vtoi():
     show("y_p", end_y(ic1[0] / ic1[-1], FLOOR_C1))
 
 
+# sense copies of the fold devices, read for the one with least room above Vdsat
+FOLD_COPIES = {"XMFP": "m.xsensefp", "XMFN": "m.xsensefn", "XMFR": "m.xsensefr"}
+
+
+def fold_margin(devices):
+    """(device, |Vds| - |Vdsat| in volts) of the fold device with the smallest margin."""
+    margins = []
+    for name, path in FOLD_COPIES.items():
+        parameters = instance(devices, path)
+        margins.append((name, abs(parameters["vds"]) - abs(parameters["vdsat"])))
+    return min(margins, key=lambda item: item[1])
+
+
 # operating points at three control levels
 def bench_op():
     levels = plots_of("op_dc.raw", 3)
     signals = plots_of("op_ac.raw", 3)
     folder = run_folder()
     worst_vtoi = (np.inf, "")
+    worst_fold = (np.inf, "")
     amplifier_low = amplifier_high = np.inf
     overdrives, currents, pair_vds, resistor_drops = [], [], [], []
 
@@ -299,6 +345,12 @@ def bench_op():
         show(f"vds_offset_{label}_mv", (pair_vds[-1] - resistor_drops[-1]) * 1000)
         if label == "max":
             show("triode_margin_mv", min(triode_margin(triode), triode_margin(other)) * 1000)
+
+        # fold devices' room above Vdsat
+        name, margin = fold_margin(devices)
+        show(f"fold_margin_{label}_mv", margin * 1000)
+        if margin < worst_fold[0]:
+            worst_fold = (margin, f"{name} at VCTRL {label}")
 
         # fixed current into each fold drain
         for side in ("p", "n"):
@@ -334,6 +386,8 @@ def bench_op():
     show("ea_out_high_margin_mv", amplifier_high * 1000)
     print(f"worst generator device: {worst_vtoi[1]}")
     show("vtoi_margin_mv", worst_vtoi[0] * 1000)
+    print(f"worst fold device: {worst_fold[1]}")
+    show("fold_margin_mv", worst_fold[0] * 1000)
 
 
 # bias start-up from a forced zero-current state
@@ -371,6 +425,7 @@ def bench_devices():
 
 BENCHES = {
     "ac": bench_ac,
+    "window": bench_window,
     "bw": bench_bw,
     "noise": bench_noise,
     "thd": bench_thd,

@@ -132,7 +132,8 @@ def test_cm_bench_without_its_tone_record_fails(tmp_path, monkeypatch, capsys):
 
 def stability_case(folder, cm_gains_db):
     frequency = np.logspace(1, 9, 161)
-    loops = ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "boost", "cmfb", "bias_servo", "bias_follower")
+    loops = ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "boost", "cmfb", "bias_servo", "bias_follower",
+             "boost_cm", "boost_dm")
     for level_gain_db in cm_gains_db:
         for loop in loops:
             dc = 10 ** (level_gain_db / 20) if loop == "cmfb" else 300.0
