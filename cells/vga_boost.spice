@@ -20,10 +20,10 @@ XPC VPC VPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=10 ad=0.29 as=0.29 pd=2.58
 
 * PMOS reference, cascoded like the branches
 XPR PR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* one source unit; the diode is taken at the cascode's drain, so PR sits at X1 and X2 and the
-* copies see their reference's own Vds
+* one source unit; the diode is taken at the cascode's drain, so PR follows X1 and X2
 XCR PB VPC PR VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* cascode unit at 2.5 uA, the density of XC1 and XC2 at 1.25 uA within the binning
+* cascode unit at 2.5 uA, twice the density of XC1 and XC2 at 1.25 uA: PR sits about 40 mV
+* nearer VDD than X1 and X2 at tt, the same for both branches, so their currents move alike
 
 * input pair, two units a side for a common-centroid layout
 XM1A X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 W=30 L=3 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -77,8 +77,12 @@ XN2 OUT IBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4
 * this output resistance
 
 * output compensation
-XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=47 L=47
-* about 4.4 pF, with the fold gates beside it: boost loop crossover 4 to 7 MHz, as in the first circuit
+XCC OUT_ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=47 L=47
+* about 4.4 pF, with the fold gates beside it: one side's loop crosses over near 4 MHz
+XRC OUT OUT_ZERO VSS sky130_fd_pr__res_high_po W=1 L=17
+* about 5.9 kOhm at tt, a zero near 6 MHz: both boost loops together in common mode have 12 dB
+* more gain than one side, since the shared tail takes the triode pair out of their plant, and
+* cross over at 4 to 6 MHz, where the zero gives back the phase that the fold source pole takes
 
 * wire loads
 cw_pb PB VSS 5f
@@ -88,4 +92,5 @@ cw_x1 X1 VSS 5f
 cw_x2 X2 VSS 5f
 cw_tail TAIL VSS 5f
 cw_tail_zero TAIL_ZERO VSS 2f
+cw_out_zero OUT_ZERO VSS 2f
 .ends vga_boost

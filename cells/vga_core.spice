@@ -55,7 +55,9 @@ XCVCRD VC_R VSS sky130_fd_pr__cap_mim_m3_1 W=23.75 L=23.75
 
 * fold devices
 * pfet lvt, body on source; W = 10 um keeps Vsg low so the boost output stays above 0.25 V
-XMFR RREM VC_R D_R D_R sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMFR1 RREM VC_R D_R D_R sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* two replica units for a quarter of one side's current, the main units' density
+XMFR2 RREM VC_R D_R D_R sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMFP1 FP VCP DP DP sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMFP2 FP VCP DP DP sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMFP3 FP VCP DP DP sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -74,27 +76,27 @@ XMFN7 FN VCN DN DN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58
 XMFN8 FN VCN DN DN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * triode current removal
-XMRR1 RREM RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* W = 8 um, L = 12 um: the area keeps flicker low and matches the copies to about 0.1 percent, and
-* W/L keeps the diode low enough for the replica fold device; the reference is the replica fold
-* current, so the copy shares its length and drain errors
-XMRR2 RREM RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP1 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP2 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP3 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP4 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP5 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP6 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP7 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP8 FP RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN1 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN2 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN3 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN4 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN5 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN6 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN7 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN8 FN RREM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRR1 RREM RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* nfet lvt at W = 16 um, L = 12 um holds RREM low enough for the replica fold device to stay
+* saturated at ff_hot; widening at a fixed L keeps the copies' flicker current as it was. The
+* reference is the replica fold current, so the copy shares its length and drain errors
+XMRR2 RREM RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRP1 FP RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRP2 FP RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRP3 FP RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRP4 FP RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRP5 FP RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRP6 FP RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRP7 FP RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRP8 FP RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN1 FN RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN2 FN RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN3 FN RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN4 FN RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN5 FN RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN6 FN RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN7 FN RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN8 FN RREM VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * fixed I_M into the fold drains
 XMMB IBP_CORE IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -104,24 +106,25 @@ XMMP FP IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.
 XMMN FN IBP_CORE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * signal diodes and MO2
-XMDP1 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W = 4 um, L = 8 um for low flicker; 4 diode units to 2 output units is A13 = 0.5
-XMDP2 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP3 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP4 FP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN1 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN2 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN3 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN4 FN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO2P1 VOUTP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO2P2 VOUTP FP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO2N1 VOUTN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO2N2 VOUTN FN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDP1 FP FP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* nfet lvt at W = 8 um, L = 8 um puts FP 0.17 to 0.19 V under a regular W = 4 um diode, which
+* the main fold devices need as Vsd at ff_hot; 4 diode units to 2 output units is A13 = 0.5
+XMDP2 FP FP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDP3 FP FP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDP4 FP FP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDN1 FN FN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDN2 FN FN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDN3 FN FN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDN4 FN FN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMO2P1 VOUTP FP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMO2P2 VOUTP FP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMO2N1 VOUTN FN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMO2N2 VOUTN FN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MO2 bias supply
 XMPMS1 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ten IBN_CORE units make 5 uA, the A13 I_M that MO2 sinks, so MO1 carries I_PO alone and never
-* less; L = 8 um keeps the copies in strong inversion, since their mismatch reaches the output times ro
+* less; L = 4 um keeps the copies in strong inversion, since their mismatch reaches the output times ro
 XMPMS2 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPMS3 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPMS4 PMR IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -275,7 +278,7 @@ XMA2 XB VBIAS SA2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.
 XMB1 XA VOUTN SB1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 XB VBIAS SB2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRA1 SA1 RA1 VSS sky130_fd_pr__res_high_po W=0.35 L=25
-* about 450 kOhm in twenty 25 um units in series: the pairs stay linear over +-0.3 V
+* about 520 kOhm at tt in twenty 25 um units in series: the pairs stay linear over +-0.3 V
 XRA2 RA2 RA1 VSS sky130_fd_pr__res_high_po W=0.35 L=25
 XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po W=0.35 L=25
 XRA4 RA4 RA3 VSS sky130_fd_pr__res_high_po W=0.35 L=25
