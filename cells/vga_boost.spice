@@ -78,11 +78,11 @@ XN2 OUT IBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * output compensation
 XCC OUT_ZERO VSS sky130_fd_pr__cap_mim_m3_1 W=47 L=47
-* about 4.4 pF, with the fold gates beside it: one side's loop crosses over near 4 MHz
+* about 4.4 pF, with the fold gates beside it: one side's loop crosses over at 3 to 7 MHz
 XRC OUT OUT_ZERO VSS sky130_fd_pr__res_high_po W=1 L=17
 * about 5.9 kOhm at tt, a zero near 6 MHz: both boost loops together in common mode have 12 dB
 * more gain than one side, since the shared tail takes the triode pair out of their plant, and
-* cross over at 4 to 6 MHz, where the zero gives back the phase that the fold source pole takes
+* cross over at 4 to 7 MHz, where the zero gives back the phase that the fold source pole takes
 
 * wire loads
 cw_pb PB VSS 5f

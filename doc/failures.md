@@ -120,3 +120,15 @@ Figures from the model command bench (`signoff sim signoff/albvga.toml model`), 
 | With the output conductance written as (1 - phi) I_C1 + phi, a share phi that does not follow I_C1, the model missed by 0.70 dB at maximum gain at tt with phi and theta fitted by linear least squares, and by 0.50 dB at minimum gain at ff_cold with both fitted in log. | A linear fit weights the large currents, while the gain error in dB comes from the small ones. In log, the fixed share still left 0.26 to 0.37 dB of curvature at minimum gain, where I_C1 is largest. | The output conductance as a power of I_C1, go = c1^p (p = 0.94 to 0.96, with at most 0.06 dB of residual at every corner), and theta fitted in log. |
 | With the power law in place, the model missed by 0.26 dB at tt, 0.43 dB at ss_hot and 0.47 dB at ss_cold, worse than before. | a, m_n and m_p were fitted to I_C2 and I_C1 each, with one a for both pairs. One a cannot fit both pairs (a separate fit gives 2.34 and 2.49 per volt at tt), and the compromise left errors of opposite sign in c2 and c1, which add in the gain. | a, m_n and m_p fitted to the ratio I_C2 / I_C1, which is what the gain follows: 0.085 dB at tt, 0.070 at ss_hot, 0.158 at ff_cold and 0.067 at ff_hot. |
 | The first model bench refused ss_cold. | At VCTRL - VBIAS = -262.5 mV all three of ngspice's stepping methods failed, and the operating point came from its transient fallback. A fresh operating point at that level converges, so the failure comes from the state that the sweep leaves, and the fallback's point is not fully settled (I_C2 0.6 % low). | The bench accepts a fallback that finishes and prints which records rest on one; an error or a fallback that fails still fails the run. That point sets the worst error of ss_cold, 0.42 dB, against 0.24 dB or less at every other point of that corner. |
+
+## Fourth edition: fold headroom and the boost loops
+
+Figures from `signoff sim` of the benches named, vga_core extracted, at the corner or crossing
+given (crossings from crossings/albvga.toml).
+
+| what failed | cause | fix |
+|---|---|---|
+| Bandwidth at maximum gain was 0.890 MHz at ff, 1.62 V, 85 C (bw, ff_hot_low_supply), against at least 1.237 MHz at the five corners. | The main fold devices were in triode at maximum gain: 41 mV of Vsd against 178 mV of Vdsat (op, same crossing). DP sits at V_T, 0.738 V there, which follows the lvt PMOS threshold and falls with the overdrive reference at 1.62 V, while FP was a regular nfet diode at 0.697 V. A fold device in triode has 66 uS of channel conductance a unit, so the signal current reached FP only as far as the boost loop held DP, and the boost's gain falls above 1 MHz. | Signal diodes and MO2 as nfet_01v8_lvt at W = 8 um, L = 8 um, which puts FP 0.17 to 0.19 V lower: 2.07 MHz at the crossing with 19.2 dB of maximum gain, fold margin 112 mV. |
+| XMFR was in triode at maximum gain at every corner (50 mV of Vsd against 235 mV of Vdsat at ff_hot_low_supply, op). | One replica fold unit carried a quarter of a side's current, twice the main units' density, into a regular nfet removal diode that sat above FP. | Two XMFR units, and the removal devices as nfet_01v8_lvt at W = 16 um, L = 12 um: XMFR keeps at least 126 mV above Vdsat at the five corners (op_fold_margin), and the removal sinks' flicker current is unchanged at the same length. |
+| The two boost loops driven together in common mode had 34.9 deg of phase margin at VCTRL minimum at ff_hot (stability), against 67 deg for one side alone. | DP and DN share S on a current-source tail, so in common mode the triode pair's conductance leaves the plant: the fold device works as a source follower onto DP, the loop gain is 12 dB higher, and the crossover near 4 MHz meets the pole of the fold source at DP, which is lowest at minimum gain where the fold current is smallest. | 5.9 kOhm of res_high_po in series with the boost's 4.4 pF output capacitor, a zero near 6 MHz: 60.9 to 93.7 deg in common mode and 88.5 to 95.8 deg in differential mode at the five corners. Bandwidth at ss_cold went from 1.219 to 1.202 MHz. |
+| The stability bench stopped with "modes: illegal index" in its first common-mode run. | A vector first made by `let` after an analysis lives in that analysis's plot, so the next analysis no longer sees the mode counter. | The counters are made in the constant plot before the first analysis. |
