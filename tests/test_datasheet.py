@@ -218,4 +218,4 @@ def test_project_configuration_has_every_row_the_datasheet_reads(monkeypatch):
     for name in DERIVED:
         wanted |= set(derived_sources(name, rows))
     assert wanted <= set(rows), sorted(wanted - set(rows))
-    assert len(derived_sources("pm_lowest", rows)) == 9
+    assert len(derived_sources("pm_lowest", rows)) == 11
