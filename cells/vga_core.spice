@@ -326,7 +326,7 @@ XMTB2 SB2 IBN_CORE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.
 * DDA loads and output
 XMLA1 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt PMOS, W = 1 um, L = 8 um, in strong inversion: the mismatch of the one-unit
-* output copies is the amplifier's largest offset; the 1:4 copies set the loop's crossover near 0.7 MHz
+* output copies is the amplifier's largest offset; the 1:4 copies set the loop's crossover at 0.4 to 0.7 MHz
 XMLA2 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLA3 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLA4 XA XA VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
