@@ -185,3 +185,16 @@ the last half at VCTRL mid. Its operating point came from ngspice's transient fa
 S_R 30 mV and D_R 85 mV off, and the replica loops were still settling D_R at 20 us while S_REF and
 V_T had settled. The amplifier floor at ff, 1.98 V, 85 C, resistors high reads -187.2 mV, against
 -174.5 mV with the former 412 mV of overdrive, for the fold headroom given in the table above.
+
+
+## Fourth edition: fold headroom and the boost loops
+
+Figures from `signoff sim` of the benches named, vga_core extracted, at the corner or crossing
+given (crossings from crossings/albvga.toml).
+
+| what failed | cause | fix |
+|---|---|---|
+| Bandwidth at maximum gain was 0.890 MHz at ff, 1.62 V, 85 C (bw, ff_hot_low_supply), against at least 1.237 MHz at the five corners. | The main fold devices were in triode at maximum gain: 41 mV of Vsd against 178 mV of Vdsat (op, same crossing). DP sits at V_T, 0.738 V there, which follows the lvt PMOS threshold and falls with the overdrive reference at 1.62 V, while FP was a regular nfet diode at 0.697 V. A fold device in triode has 66 uS of channel conductance a unit, so the signal current reached FP only as far as the boost loop held DP, and the boost's gain falls above 1 MHz. | Signal diodes and MO2 as nfet_01v8_lvt at W = 8 um, L = 8 um, which puts FP 0.17 to 0.19 V lower: 2.07 MHz at the crossing with 19.2 dB of maximum gain, fold margin 112 mV. |
+| XMFR was in triode at maximum gain at every corner (50 mV of Vsd against 235 mV of Vdsat at ff_hot_low_supply, op). | One replica fold unit carried a quarter of a side's current, twice the main units' density, into a regular nfet removal diode that sat above FP. | Two XMFR units, and the removal devices as nfet_01v8_lvt at W = 16 um, L = 12 um: XMFR keeps at least 126 mV above Vdsat at the five corners (op_fold_margin), and the removal sinks' flicker current is unchanged at the same length. |
+| The two boost loops driven together in common mode had 34.9 deg of phase margin at VCTRL minimum at ff_hot (stability), against 67 deg for one side alone. | DP and DN share S on a current-source tail, so in common mode the triode pair's conductance leaves the plant: the fold device works as a source follower onto DP, the loop gain is 12 dB higher, and the crossover near 4 MHz meets the pole of the fold source at DP, which is lowest at minimum gain where the fold current is smallest. | 5.9 kOhm of res_high_po in series with the boost's 4.4 pF output capacitor, a zero near 6 MHz: 60.9 to 93.7 deg in common mode and 88.5 to 95.8 deg in differential mode at the five corners. Bandwidth at ss_cold went from 1.219 to 1.202 MHz. |
+| The stability bench stopped with "modes: illegal index" in its first common-mode run. | A vector first made by `let` after an analysis lives in that analysis's plot, so the next analysis no longer sees the mode counter. | The counters are made in the constant plot before the first analysis. |
