@@ -1,5 +1,6 @@
 albvga operating points at three control levels
 .option num_threads=1
+.option keepopinfo
 .include cells/albvga.spice
 .include benches/fixture.spice
 
@@ -52,6 +53,8 @@ foreach level -0.35 0 0.35
   * small-signal drain movement for the fold transfer
   ac lin 1 100k 100k
   write op_ac.raw v(xdut.dp) v(xdut.dn) v(vinp) v(vinn)
+  setplot previous
+  write op_ac_op.raw v(xdut.s_r) v(xdut.s_ref) v(xdut.d_r) v(xdut.v_t) v(xdut.dp) v(xdut.dn)
   let index = index + 1
 end
 .endc

@@ -1,5 +1,6 @@
 albvga loop gains by Tian's method
 .option num_threads=1
+.option keepopinfo
 .include cells/albvga.spice
 
 * top level with every loop opened at its driver's output
@@ -53,6 +54,8 @@ CLN voutn 0 200f
 
 .control
 set appendwrite
+* A failed operating point falls back to a transient from zero; 150 us lets the replica loops settle.
+optran 1 1 1 100n 150u 0
 set probes = ( svn svp v3 vcr vcp vcn cm servo follower )
 set loops = ( vtoi_n vtoi_p ea_source ea_drain boost boost cmfb bias_servo bias_follower )
 set modes = ( cm dm )
@@ -75,6 +78,8 @@ foreach level -0.35 0 0.35
     let probe_load = v(xdut.l_$probe)
     let loop_$loop = 1
     write stability.raw probe_driver probe_load loop_$loop
+    setplot previous
+    write stability_op.raw v(xdut.s_r) v(xdut.s_ref) v(xdut.d_r) v(xdut.v_t) v(xdut.dp) v(xdut.dn)
     alter v.xdut.v$probe acmag = 0
 
     * current injection
@@ -82,6 +87,8 @@ foreach level -0.35 0 0.35
     ac dec 20 10 1g
     let probe_current = i(v.xdut.v$probe)
     write stability.raw probe_current
+    setplot previous
+    write stability_op.raw v(xdut.s_r) v(xdut.s_ref) v(xdut.d_r) v(xdut.v_t) v(xdut.dp) v(xdut.dn)
     alter i.xdut.i$probe acmag = 0
 
     let index = index + 1
@@ -101,6 +108,8 @@ foreach level -0.35 0 0.35
     let probe_load = v(xdut.l_vcp)
     let loop_boost_$mode = 1
     write stability.raw probe_driver probe_load loop_boost_$mode
+    setplot previous
+    write stability_op.raw v(xdut.s_r) v(xdut.s_ref) v(xdut.d_r) v(xdut.v_t) v(xdut.dp) v(xdut.dn)
     alter v.xdut.vvcp acmag = 0
     alter v.xdut.vvcn acmag = 0
     alter v.xdut.vvcn acphase = 0
@@ -112,6 +121,8 @@ foreach level -0.35 0 0.35
     ac dec 20 10 1g
     let probe_current = i(v.xdut.vvcp)
     write stability.raw probe_current
+    setplot previous
+    write stability_op.raw v(xdut.s_r) v(xdut.s_ref) v(xdut.d_r) v(xdut.v_t) v(xdut.dp) v(xdut.dn)
     alter i.xdut.ivcp acmag = 0
     alter i.xdut.ivcn acmag = 0
     alter i.xdut.ivcn acphase = 0

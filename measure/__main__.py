@@ -88,6 +88,8 @@ def bench_window():
             show(f"{name}_{label}_db", figures[f"{name}_db"])
         spans.append(figures["span_db"])
         maxima.append(figures["gain_max_db"])
+    settled_operating_points("window_op.raw", [f"{common * 1000:.0f} mV in, VCTRL {index + 1} of 15"
+                                               for common in WINDOW_COMMON_MODES for index in range(15)])
     show("span_db", worst_low(spans))
     show("gain_max_db", worst_low(maxima))
 
@@ -253,6 +255,11 @@ def bench_amplifiers():
 
 
 # phase margin of every loop
+# every break point of the stability bench in its run order
+STABILITY_BREAKS = ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost_p", "boost_n", "cmfb",
+                    "bias_servo", "bias_follower", "boost_cm", "boost_dm")
+
+
 def bench_stability():
     # three control levels, nine break points and both boosts together in two modes, two injections each
     plots = plots_of("stability.raw", 66)
@@ -269,6 +276,11 @@ def bench_stability():
         margins.setdefault(name, []).append(phase_margin(frequency, gain))
         if name == "cmfb":
             cm_gains.append(low_frequency_gain_db(gain))
+    labels = [f"VCTRL {level}, {loop}, {injection} injection"
+              for level in ("minimum", "mid", "maximum")
+              for loop in STABILITY_BREAKS
+              for injection in ("voltage", "current")]
+    settled_operating_points("stability_op.raw", labels)
     for name in ("vtoi_n", "vtoi_p", "ea_source", "ea_drain", "boost", "cmfb", "bias_servo", "bias_follower"):
         if name not in margins:
             raise RawFileError(f"stability.raw has no record of loop {name}")
@@ -383,6 +395,7 @@ def fold_margin(devices):
 def bench_op():
     levels = plots_of("op_dc.raw", 3)
     signals = plots_of("op_ac.raw", 3)
+    settled_operating_points("op_ac_op.raw", ["VCTRL minimum", "VCTRL mid", "VCTRL maximum"])
     folder = run_folder()
     worst_vtoi = (np.inf, "")
     worst_fold = (np.inf, "")

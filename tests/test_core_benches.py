@@ -165,6 +165,8 @@ def stability_case(folder, cm_gains_db):
                 ("AC Analysis", {"frequency": frequency + 0j, "probe_driver": driver, "probe_load": load,
                                  f"loop_{loop}": np.ones_like(frequency) + 0j}),
                 ("AC Analysis", {"frequency": frequency + 0j, "probe_current": current})])
+    write_operating_points(folder / "stability_op.raw", 66)
+    write_log(folder)
 
 
 @pytest.mark.parametrize("cm_gains_db", [(52.0, 44.0, 61.0), (61.0, 52.0, 44.0), (44.0, 61.0, 52.0)])

@@ -4,7 +4,7 @@ import pytest
 from measure.__main__ import fold_margin, main
 from measure.rawfile import RawFileError
 from measure.showtable import read_show
-from test_core_benches import figures, write_raw
+from test_core_benches import figures, write_log, write_operating_points, write_raw
 from test_loopgain import probe_runs
 
 FREQUENCY = np.logspace(1, 9, 161)
@@ -37,6 +37,8 @@ def boost_modes_case(folder, cm_margins, dm_margins, modes=("cm", "dm")):
         margins = {"cm": cm_margin, "dm": dm_margin}
         for mode in modes:
             write_loop(folder, f"boost_{mode}", loop_with_margin(margins[mode]))
+    write_operating_points(folder / "stability_op.raw", 22 * len(cm_margins))
+    write_log(folder)
 
 
 @pytest.mark.parametrize("cm_margins, dm_margins", [
@@ -115,6 +117,8 @@ def window_case(folder, laws, commons=(0.30, 0.40)):
                 "vctrl_dc": np.array([level + 0j]), "v(voutp)": np.array([gain / 2 + 0j]),
                 "v(voutn)": np.array([-gain / 2 + 0j]), "v(inp_s)": np.array([0.5 + 0j]),
                 "v(inn_s)": np.array([-0.5 + 0j])})])
+    write_operating_points(folder / "window_op.raw", 15 * len(laws))
+    write_log(folder)
 
 
 @pytest.mark.parametrize("laws, span, top", [
@@ -151,3 +155,25 @@ def test_window_bench_garbled_record_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "window.raw").write_text("Title: test case\nPlotname: AC Analysis\nNo. Variables: x\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["window"]) == 1
+
+
+# both benches refuse a record whose loops had not settled
+def test_stability_bench_fails_on_an_unsettled_operating_point(tmp_path, monkeypatch, capsys):
+    boost_modes_case(tmp_path, (60.0, 60.0, 60.0), (80.0, 80.0, 80.0))
+    (tmp_path / "stability_op.raw").unlink()
+    write_operating_points(tmp_path / "stability_op.raw", 40)
+    write_operating_points(tmp_path / "stability_op.raw", 1, errors=(0.0, -0.007, 0.0, 0.0))
+    write_operating_points(tmp_path / "stability_op.raw", 25)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["stability"]) != 0
+    assert "ea_drain" in capsys.readouterr().err
+
+
+def test_window_bench_fails_on_an_unsettled_operating_point(tmp_path, monkeypatch, capsys):
+    window_case(tmp_path, ((22.0, 50.0), (19.0, 60.0)))
+    (tmp_path / "window_op.raw").unlink()
+    write_operating_points(tmp_path / "window_op.raw", 29)
+    write_operating_points(tmp_path / "window_op.raw", 1, errors=(0.0, 0.0, 0.0, 0.0051))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["window"]) != 0
+    assert "boost_n" in capsys.readouterr().err
