@@ -26,7 +26,7 @@ reference design's 0.125 so that the triode Vds stays above 13 mV at minimum gai
 
 | block | file | contents |
 |---|---|---|
-| vga_bias | cells/vga_bias.spice | IREF mirror tree, input common-mode sense (VCMIN), S_REF tracker held at a fixed overdrive by a servo, R1 and V_T |
+| vga_bias | cells/vga_bias.spice | IREF mirror tree, input common-mode sense (VCMIN), a current-mode bandgap that sets the triode overdrive, S_REF tracker held at that overdrive by a servo, R1 and V_T |
 | vga_vtoi | cells/vga_vtoi.spice | control dividers, NMOS and PMOS square-law pairs with OTA source servos, I_C1 and I_C2 outputs |
 | vga_ea | cells/vga_ea.spice | precise folded-cascode error amplifier, two instances: the replica's source and drain loops |
 | vga_boost | cells/vga_boost.spice | fast folded-cascode drain boost without an output mirror, two instances |
@@ -145,6 +145,18 @@ others):
 | output resistance at maximum gain | 379.2 kOhm | 289.4 (ff_hot) to 505.6 kOhm (ss_cold) |
 | output resistance at minimum gain | 36.9 kOhm | 29.4 (ff_cold) to 45.6 kOhm (ss_hot) |
 
+### Input common-mode window
+
+The input common mode is 0.35 V. The window bench runs the gain law with it at 0.30 and 0.40 V,
+and the rows window_span (at least 30 dB) and window_gain_max (at least 18 dB) hold both at every
+corner, so the window that CI guarantees is 0.35 V +- 50 mV. A wider scan, from 0.15 to 0.55 V
+in 25 mV steps at both ends of the control range, was run once as a diagnostic deck on the
+fourth edition's fold with the former overdrive reference, at the five corners and at ff, 1.62 V,
+85 C. Both limits held over the whole scan. The maximum gain moved by less than 0.6 dB except at
+ss_cold, where it falls from 35.6 dB to 34.2 dB above 0.45 V as the tail runs short of room. The
+scan stopped at 0.15 and 0.55 V, so the edges of the window lie outside them and were not
+measured.
+
 ## Getting started
 
 You need the tools below. The sign-off tool `signoff` is one of them: this project needs it and
@@ -184,7 +196,7 @@ Other targets:
 | `make datasheet` | the generated tables of doc/datasheet.md, from the last whole `signoff run` of both configurations |
 | `make sweeps` | doc/device_sweeps.md, the device figures that the budgets rest on |
 | `make cascade` | doc/cascade.md and doc/plots/cascade.png, two model stages, each loading the other with its ports, coupled through 10 pF and 1.6 MOhm a side at the five corners (not run by CI) |
-| `make crossings` | doc/crossings.md, each block's shortest bench at the crossings of supply, temperature and passives (not run by CI) |
+| `make crossings` | doc/crossings.md, each block's shortest bench, the binding-row benches and the stability bench at the six crossings of supply, temperature and passives (CI judges the binding rows there through signoff/albvga_crossings.toml) |
 
 ## Layout
 
@@ -304,13 +316,15 @@ deck, and tested by known-answer cases under tests/.
 | devices | .dc device sweeps | Early voltage of the output devices, lvt threshold |
 | core_gain | .ac at maximum gain (signoff/vga_core.toml) | core_gain_max_db |
 
-Every bench that takes a figure from .ac or .noise (ac, bw, noise, offset, ports and the
-model's transistor run) saves the operating point of each analysis (`.option keepopinfo`) and
+Every bench that takes a figure from .ac or .noise (ac, bw, noise, offset, ports, window,
+stability, op and the model's transistor run) saves the operating point of each analysis (`.option keepopinfo`) and
 prints S_R - S_REF, D_R - V_T, DP - V_T and DN - V_T there. The measurement fails when any of
 them exceeds 5 mV, which no settled loop comes near (the amplifiers' offsets are about 0.4 mV
 sigma). Where ngspice's own operating point fails, it falls back to a transient from zero. Its
 default of 10 us leaves the replica loops unsettled, so each of these decks sets
-`optran 1 1 1 100n 150u 0`, and the .ac then linearises the end of a 150 us transient. At
+`optran 1 1 1 100n 150u 0`, and the .ac then linearises the end of a 150 us transient. The
+amplifiers bench, whose figures come from a transient, sets the same fallback, so that no
+mismatch sample starts its 20 us from an unsettled point. At
 ss_cold, 15 of the 30 offset samples took 29 operating points that way, and the worst held node
 stood 1.26 mV off its reference (`signoff sim signoff/albvga.toml offset --corner tt,ss_cold -j 2`).
 
@@ -318,8 +332,8 @@ The offset bench runs its 30 mismatch samples at ss_cold as well as at tt, for o
 offset_vos_input, because the gain constant B runs from 1.29 to 3.71 over the corners and the
 output offset grows with it. In the run above the output offset sigma at maximum gain was
 47.4 mV at tt and 100.7 mV at ss_cold, and referred to the input through the gain there
-2.07 mV and 1.65 mV. offset_vos (at most 60 mV) is the specification's row at tt alone, so
-ss_cold's 100.7 mV is recorded here and judged by no row. The smallest span of any sample was
+2.07 mV and 1.65 mV. offset_vos (at most 60 mV, the plan's output offset budget) is held at tt
+alone, so ss_cold's 100.7 mV is recorded here and judged by no row. The smallest span of any sample was
 38.25 dB at tt and 43.15 dB at ss_cold.
 
 The op bench reads the triode pair and I_M through sense copies, devices of the bench held by
@@ -332,6 +346,12 @@ tests/faults/control_copy_missing.patch (one of the eight copies of the control 
 left out of I_C2 in vga_vtoi, which moves the model's offset ratio kappa and is caught by the
 vtoi_kappa row) and tests/faults/input_pair_abab.patch (one row of the input pair placed ABAB,
 refused by the layout script's centroid check).
+
+signoff/albvga_crossings.toml holds the specification's binding rows (gain law, bandwidth,
+noise, THD, output common mode) and the triode overdrive rows at the six crossings of supply,
+temperature and passives, on the same netlists and benches as signoff/albvga.toml. The loops,
+the amplifiers' offsets, the generator and the start-up are run there by `make crossings` and
+recorded in doc/crossings.md.
 
 CI runs .ci/run, which installs the packages it needs, prints signoff/pending and calls
 `make test`.
@@ -351,5 +371,5 @@ stays printed as unmet with its best figure, 13.5 mV at ff_cold.
 | doc/design_review.rst | the faults found in the plan, with the run that shows each and its figure |
 | doc/failures.md | design failures met on the way, with cause and fix |
 | doc/device_sweeps.md | device figures the budgets rest on (generated by `make sweeps`) |
-| doc/crossings.md | each block's shortest bench at the crossings (generated by `make crossings`) |
+| doc/crossings.md | each block's shortest bench and the binding-row benches at the crossings (generated by `make crossings`) |
 | doc/cascade.md | two model stages in cascade at the five corners (generated by `make cascade`) |
