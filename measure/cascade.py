@@ -14,6 +14,7 @@ import numpy as np
 from measure.gainlaw import gain_law
 from measure.generator import FLOOR_C1, FLOOR_C2
 from measure.model import LOG_PROBLEMS, SOURCE, model_card, response
+from measure.model import read_parameters as model_parameters
 from measure.modelfit import input_divider, model_gain_db, stage_response
 from measure.rawfile import RawFileError, read_raw
 from measure.runs import CORNERS, run_bench
@@ -145,31 +146,13 @@ def control_levels():
 
 def read_parameters(path, corner):
     """The model bench's parameters at one corner, checked, with the generator's fixed floors."""
-    try:
-        with open(path) as handle:
-            stored = json.load(handle)
-    except OSError as error:
-        raise ValueError(f"cannot read model parameters {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"model parameters {path} are not JSON: {error}") from None
-    if not isinstance(stored, dict):
-        raise ValueError(f"model parameters {path} hold no table of parameters")
-    if stored.get("corner") != corner:
-        raise ValueError(f"model parameters {path} are for corner {stored.get('corner')}, not {corner}")
-
-    # check that every fitted parameter is a number
-    missing = [name for name in ("vdd", *FITTED) if name not in stored]
-    if missing:
-        raise ValueError(f"model parameters {path} lack {', '.join(missing)}")
+    stored = model_parameters(path, corner, ("vdd", *FITTED))
 
     # floors belong to the generator's law and are not fitted, so the file may leave them out
-    parameters = {}
     defaults = {"floor_c2": FLOOR_C2, "floor_c1": FLOOR_C1}
-    for name in ("vdd", *FITTED, *defaults):
-        value = stored.get(name, defaults.get(name))
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"model parameter {name} in {path} is not a number: {value!r}")
-        parameters[name] = float(value)
+    floors = model_parameters(path, corner, [name for name in defaults if name in stored])
+    parameters = {name: float(stored[name]) for name in ("vdd", *FITTED)}
+    parameters.update({name: float(floors.get(name, value)) for name, value in defaults.items()})
     if parameters["vdd"] <= 0:
         raise ValueError(f"model parameters {path} give a supply of {parameters['vdd']} V")
     return parameters

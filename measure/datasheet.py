@@ -8,6 +8,8 @@ import re
 import sys
 import tomllib
 
+from measure.model import PARAMETERS_FILE, ParametersError
+from measure.model import read_parameters as model_parameters
 from measure.results import netlist_text, read_rows
 
 FILLED_BY = "This table is filled by `make datasheet` from a whole `signoff run` of signoff/albvga.toml."
@@ -246,17 +248,11 @@ def read_json(path, writer):
 def read_parameters(folder, corners):
     parameters = {}
     for corner in corners:
-        path = os.path.join(folder, "spec", "model", corner, "model_parameters.json")
-        found = read_json(path, "the model bench writes it in a whole `signoff run`")
-        if not isinstance(found, dict):
-            raise DatasheetError(f"{path} does not hold one set of parameters")
-        if found.get("corner") != corner:
-            raise DatasheetError(f"{path} holds the parameters of corner {found.get('corner')!r}, not {corner}")
-        for key, _, _ in PARAMETERS:
-            value = found.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise DatasheetError(f"{path} has no number for {key}")
-        parameters[corner] = found
+        path = os.path.join(folder, "spec", "model", corner, PARAMETERS_FILE)
+        try:
+            parameters[corner] = model_parameters(path, corner, [key for key, _, _ in PARAMETERS])
+        except ParametersError as error:
+            raise DatasheetError(f"{error}; the model bench writes it in a whole `signoff run`") from None
     return parameters
 
 

@@ -32,6 +32,38 @@ CHECK_LEVELS = np.sort(np.append((FITTED_LEVELS[:-1] + FITTED_LEVELS[1:]) / 2,
 OPERATING_POINT = "v(xdut.s_r) v(xdut.s_ref) v(xdut.d_r) v(xdut.v_t) v(xdut.dp) v(xdut.dn)"
 LOG_PROBLEMS = re.compile(r"error|aborted|no convergence|timestep too small|transient op failed", re.IGNORECASE)
 
+PARAMETERS_FILE = "model_parameters.json"
+
+
+class ParametersError(ValueError):
+    """A model parameters file that is missing, garbled, of another corner or short of a number."""
+
+
+def read_parameters(path, corner, names):
+    """The parameters that this bench wrote at one corner, each of names checked as a finite number."""
+    try:
+        with open(path) as handle:
+            stored = json.load(handle)
+    except OSError as error:
+        raise ParametersError(f"cannot read model parameters {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise ParametersError(f"model parameters {path} are not valid JSON: {error}") from None
+    if not isinstance(stored, dict):
+        raise ParametersError(f"model parameters {path} hold no table of parameters")
+    if stored.get("corner") != corner:
+        raise ParametersError(f"model parameters {path} are for corner {stored.get('corner')!r}, not {corner}")
+
+    # every parameter asked for must be a finite number
+    missing = [name for name in names if name not in stored]
+    if missing:
+        raise ParametersError(f"model parameters {path} lack {', '.join(missing)}")
+    for name in names:
+        value = stored[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise ParametersError(f"model parameter {name} in {path} is not a number: {value!r}")
+    return stored
+
+
 OUTPUT_C1 = " + ".join([f"@m.xdut.xvtoi.xmor{index}.msky130_fd_pr__nfet_01v8_lvt[id]" for index in (1, 2, 3)]
                        + [f"@m.xdut.xvtoi.xmoc{index}.msky130_fd_pr__nfet_01v8_lvt[id]" for index in range(1, 17)])
 
@@ -357,7 +389,7 @@ def main():
     fitted_db = model_gain_db(FITTED_LEVELS, parameters, FREQUENCY)
     fitted_error, _ = gain_error_db(fitted_db, blocks["gain_db"])
     print(f"largest error at the fitted levels, from the model's equations: {fitted_error:.3f} dB")
-    with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
+    with open(os.path.join(folder, PARAMETERS_FILE), "w") as handle:
         json.dump({"written_by": "the model bench, measure/model.py", "corner": corner, "vdd": vdd,
                    **{key: float(value) for key, value in parameters.items()}}, handle, indent=1)
 

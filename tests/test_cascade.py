@@ -165,7 +165,7 @@ def test_missing_and_garbled_parameter_files_fail(tmp_path):
         read_parameters(str(tmp_path / "model_parameters.json"), "tt")
     path = tmp_path / "model_parameters.json"
     path.write_text(open(PARAMETERS).read()[:-40])
-    with pytest.raises(ValueError, match="not JSON"):
+    with pytest.raises(ValueError, match="not valid JSON"):
         read_parameters(str(path), "tt")
 
 

@@ -186,7 +186,7 @@ def test_parameter_without_a_number_fails(case, capsys):
     del parameters["pole"]
     path.write_text(json.dumps(parameters))
     assert main(arguments(case)) == 1
-    assert "no number for pole" in capsys.readouterr().err
+    assert "lack pole" in capsys.readouterr().err
 
 
 def test_missing_area_fails(case, capsys):
