@@ -198,3 +198,13 @@ given (crossings from crossings/albvga.toml).
 | XMFR was in triode at maximum gain at every corner (50 mV of Vsd against 235 mV of Vdsat at ff_hot_low_supply, op). | One replica fold unit carried a quarter of a side's current, twice the main units' density, into a regular nfet removal diode that sat above FP. | Two XMFR units, and the removal devices as nfet_01v8_lvt at W = 16 um, L = 12 um: XMFR keeps at least 126 mV above Vdsat at the five corners (op_fold_margin), and the removal sinks' flicker current is unchanged at the same length. |
 | The two boost loops driven together in common mode had 34.9 deg of phase margin at VCTRL minimum at ff_hot (stability), against 67 deg for one side alone. | DP and DN share S on a current-source tail, so in common mode the triode pair's conductance leaves the plant: the fold device works as a source follower onto DP, the loop gain is 12 dB higher, and the crossover near 4 MHz meets the pole of the fold source at DP, which is lowest at minimum gain where the fold current is smallest. | 5.9 kOhm of res_high_po in series with the boost's 4.4 pF output capacitor, a zero near 6 MHz: 60.9 to 93.7 deg in common mode and 88.5 to 95.8 deg in differential mode at the five corners. Bandwidth at ss_cold went from 1.219 to 1.202 MHz. |
 | The stability bench stopped with "modes: illegal index" in its first common-mode run. | A vector first made by `let` after an analysis lives in that analysis's plot, so the next analysis no longer sees the mode counter. | The counters are made in the constant plot before the first analysis. |
+
+## Fourth edition: the last two crossing findings
+
+Figures from `signoff sim crossings/albvga.toml BENCH --corner CROSSING`, vga_core extracted, on
+the merged fourth-edition circuit (bandgap reference, lvt fold diodes, boost zero).
+
+| what failed | cause | fix |
+|---|---|---|
+| At ss, 1.62 V, -40 C, resistors low, one of 30 amplifiers-bench samples (three before the bandgap) still moved 9.83 mV over the last half of its transient. | Its operating point came from ngspice's 10 us transient fallback, which left S_R 30 mV and D_R 85 mV off, and the replica loops were still settling when the 20 us transient ended. | The amplifiers and op benches set the same 150 us fallback as the small-signal benches (`optran 1 1 1 100n 150u 0`): all 30 samples settle, amp_offset sigma 0.35 to 0.42 mV (`--samples 30 -j 3`). |
+| At ff, 1.98 V, 85 C, resistors high, ea_drain's output sat 187 mV under its 0.2 V floor at maximum gain. | V_T fell to 0.74 V there while FP, a regular nfet diode, sat too high for the replica fold device, so ea_drain railed to hold D_R. | The lvt signal and removal diodes of the fold mend put FP and RREM 0.17 to 0.19 V lower: the lowest amplifier output now sits 239.6 mV above its floor (op bench). The fold margin there is 45.7 mV at maximum gain, under the 50 mV that op_fold_margin holds at the five corners, and stands in signoff/pending. |
