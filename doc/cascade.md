@@ -12,11 +12,11 @@ The model's parameters at each corner come from a fresh run of the model bench (
 
 | corner | VDD (V) | span (dB) | best-line error (dB) | maximum gain (dB) | minimum gain (dB) | upper -3 dB (MHz) | lower -3 dB (kHz) | interstage loss (dB) | first stage's output, a side (kOhm) | model error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 75.61 | 2.12 | 45.45 | -30.16 | 1.129 | 50.47 | 10.12 | 185 | 0.079 |
-| ss_cold | 1.62 | 85.66 | 2.93 | 61.01 | -24.65 | 0.873 | 40.67 | 11.06 | 247 | 0.185 |
-| ss_hot | 1.62 | 68.36 | 1.71 | 43.64 | -24.72 | 1.020 | 47.19 | 9.51 | 190 | 0.073 |
-| ff_cold | 1.98 | 85.40 | 2.62 | 50.55 | -34.85 | 1.163 | 52.59 | 11.10 | 187 | 0.147 |
-| ff_hot | 1.98 | 69.22 | 1.79 | 32.29 | -36.94 | 0.995 | 59.72 | 9.59 | 140 | 0.081 |
+| tt | 1.80 | 75.44 | 2.13 | 45.35 | -30.08 | 1.097 | 50.58 | 10.09 | 183 | 0.079 |
+| ss_cold | 1.62 | 85.44 | 2.93 | 60.82 | -24.62 | 0.854 | 40.86 | 11.00 | 244 | 0.179 |
+| ss_hot | 1.62 | 68.20 | 1.71 | 43.52 | -24.68 | 0.999 | 47.31 | 9.47 | 188 | 0.076 |
+| ff_cold | 1.98 | 85.31 | 2.63 | 50.55 | -34.76 | 1.128 | 52.49 | 11.09 | 187 | 0.135 |
+| ff_hot | 1.98 | 69.33 | 1.79 | 32.61 | -36.72 | 1.333 | 61.46 | 9.61 | 140 | 0.052 |
 
 The model error is the model bench's largest gain difference between one model stage and the transistors at nine control levels that no parameter was fitted on.
 
