@@ -11,7 +11,7 @@ from measure.generator import FLOOR_C1, FLOOR_C2, end_y, fit_y
 from measure.loopgain import low_frequency_gain_db, phase_margin, tian_loop_gain
 from measure.noisedevices import block_shares, largest, read_contributions
 from measure.offsets import AMPLIFIERS, amplifier_offsets
-from measure.operating import check_operating_points, report_fallbacks
+from measure.operating import check_operating_points, loop_errors, report_fallbacks
 from measure.ports import input_impedance, output_impedance, parallel_rc
 from measure.rawfile import RawFileError, read_raw
 from measure.showtable import instance, read_show, saturation_margins
@@ -47,6 +47,18 @@ def differential_gain(plot):
 
 def show(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def loop_error_mv(plots, labels):
+    """Largest held-node error over the operating points, in mV, each printed, and any fallback noted."""
+    worst = 0.0
+    for plot, label in zip(plots, labels):
+        errors = loop_errors(plot)
+        print(f"operating point at {label}: "
+              + ", ".join(f"{name} {value * 1000:+.3f} mV" for name, value in errors.items()))
+        worst = max([worst] + [abs(value) for value in errors.values()])
+    report_fallbacks(run_folder())
+    return worst * 1000
 
 
 def settled_operating_points(name, labels):
@@ -395,7 +407,8 @@ def fold_margin(devices):
 def bench_op():
     levels = plots_of("op_dc.raw", 3)
     signals = plots_of("op_ac.raw", 3)
-    settled_operating_points("op_ac_op.raw", ["VCTRL minimum", "VCTRL mid", "VCTRL maximum"])
+    # the loops behind T_F's .ac, judged by the op_loop_error row so that the other figures still print
+    loop_error = loop_error_mv(plots_of("op_ac_op.raw", 3), ["VCTRL minimum", "VCTRL mid", "VCTRL maximum"])
     folder = run_folder()
     worst_vtoi = (np.inf, "")
     worst_fold = (np.inf, "")
@@ -455,6 +468,7 @@ def bench_op():
         balance = level["v(voutp)"] + level["v(voutn)"] - 2 * level["v(vbias)"]
         show(f"dda_input_{label}_mv", settled_mean(level, balance) * 1000)
 
+    show("loop_error_mv", loop_error)
     show("vov_low_mv", worst_low(overdrives) * 1000)
     show("vov_high_mv", worst_high(overdrives) * 1000)
 

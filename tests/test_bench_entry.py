@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.__main__ import main
+from measure.__main__ import loop_error_mv, main, plots_of
+from measure.rawfile import RawFileError
 from test_core_benches import figures_of, write_log, write_operating_points, write_raw
 
 def run_bench(name, folder, monkeypatch, capsys):
@@ -267,3 +268,25 @@ def test_ports_bench_refuses_a_negative_resistance(tmp_path, monkeypatch, capsys
     code, captured = run_bench("ports", tmp_path, monkeypatch, capsys)
     assert code == 1
     assert "no positive resistive part" in captured.err
+
+
+# op bench: the held nodes behind T_F's .ac are measured, not refused
+@pytest.mark.parametrize("errors", [
+    ((0.0, 0.0012, 0.0, 0.0), (0.0, 0.0, -0.003, 0.0), (0.0005, 0.0, 0.0, 0.0)),
+    ((0.0005, 0.0, 0.0, 0.0), (0.0, 0.0, 0.0, 0.003), (0.0, -0.0012, 0.0, 0.0)),
+])
+def test_op_loop_error_is_the_largest_held_node_error(tmp_path, monkeypatch, capsys, errors):
+    for error in errors:
+        write_operating_points(tmp_path / "op_ac_op.raw", 1, errors=error)
+    write_log(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    plots = plots_of("op_ac_op.raw", 3)
+    assert loop_error_mv(plots, ["minimum", "mid", "maximum"]) == pytest.approx(3.0, abs=1e-9)
+    assert "operating point at mid" in capsys.readouterr().out
+
+
+def test_op_loop_error_needs_every_operating_point(tmp_path, monkeypatch):
+    write_operating_points(tmp_path / "op_ac_op.raw", 2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(RawFileError):
+        plots_of("op_ac_op.raw", 3)

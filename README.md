@@ -341,7 +341,8 @@ voltage sources at the terminal voltages of the core's own devices, because the 
 the drawn core renumbers its devices.
 
 Three planted faults are [[fault]] entries: tests/faults/boost_inputs_swapped.patch (boost_p's
-inputs swapped on the top-level instance line, caught by the op_vov_high row),
+inputs swapped on the top-level instance line, caught by the op_loop_error row, since boost_p
+then leaves DP 34 mV off V_T at tt),
 tests/faults/control_copy_missing.patch (one of the eight copies of the control drain diodes
 left out of I_C2 in vga_vtoi, which moves the model's offset ratio kappa and is caught by the
 vtoi_kappa row) and tests/faults/input_pair_abab.patch (one row of the input pair placed ABAB,
