@@ -53,11 +53,20 @@ test: layout pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -v tests
 
+# The configurations run side by side, so that one fills the cores that another's last long runs
+# leave idle; each log is printed whole once its run ends.
 signoff: venv layout
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/signoff-$$name.log"; \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo "signoff run signoff/$${entry#*:}.toml"; \
+	  cat build/signoff-$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 # device figures the budgets rest on
 sweeps: venv layout

@@ -348,11 +348,14 @@ left out of I_C2 in vga_vtoi, which moves the model's offset ratio kappa and is 
 vtoi_kappa row) and tests/faults/input_pair_abab.patch (one row of the input pair placed ABAB,
 refused by the layout script's centroid check).
 
-signoff/albvga_crossings.toml holds the specification's binding rows (gain law, bandwidth,
-noise, THD, output common mode) and the triode overdrive rows at the six crossings of supply,
-temperature and passives, on the same netlists and benches as signoff/albvga.toml. The loops,
-the amplifiers' offsets, the generator and the start-up are run there by `make crossings` and
-recorded in doc/crossings.md.
+signoff/albvga_crossings.toml holds the specification's binding rows of the ac, bw, noise and
+thd benches (gain law, bandwidth, noise, THD), the triode overdrive rows, the held-node error and
+the amplifier floor at the six crossings of supply, temperature and passives, on the same
+netlists and benches as signoff/albvga.toml. The output common mode, the loops, the amplifiers'
+offsets, the generator and the start-up are run there by `make crossings` and recorded in
+doc/crossings.md, where the output common mode stays within 1.4 to 3.2 mV of VDD/2; the cm bench
+is left out of CI there to keep CI's run time within its budget. `make test` runs the three
+configurations side by side and prints each log once its run ends.
 
 CI runs .ci/run, which installs the packages it needs, prints signoff/pending and calls
 `make test`.
