@@ -205,10 +205,11 @@ Review of the built third edition
 
 The built circuit (netlists, benches, layout and measurement code) was read again, short
 diagnostic decks were run through ``signoff sim``, and the binding rows were run at the six
-crossings. The figures in the last column are from ``signoff sim`` runs of the bench named, one
-corner each, vga_core extracted, on the fourth-edition circuit; the crossings are those of
-crossings/albvga.toml, and signoff/albvga_crossings.toml judges the binding rows and the triode
-overdrive there in CI.
+crossings. The figures in the last column are from the whole ``signoff run`` of
+signoff/albvga.toml and signoff/albvga_crossings.toml in the CI run of commit 695de10, vga_core
+extracted, on the fourth-edition circuit, unless a cell names another run. The crossings are
+those of crossings/albvga.toml, and signoff/albvga_crossings.toml judges the binding rows and the
+triode overdrive there in CI.
 
 .. list-table::
    :header-rows: 1
@@ -229,8 +230,8 @@ overdrive there in CI.
        6 MHz for the common-mode plant.
      - stability bench, both probes in phase and in anti-phase at VCTRL minimum, mid and
        maximum (rows pm_boost_cm, pm_boost_dm)
-     - Common mode 60.9 deg (ff_hot) to 93.7 deg (ss_cold), differential mode 88.5 to
-       95.8 deg at the five corners; bandwidth at ss_cold 1.202 MHz. Met.
+     - Common mode 61.1 deg (ff_hot) to 93.7 deg (ss_cold), differential mode 88.5 to
+       95.8 deg at the five corners; bandwidth at ss_cold 1.209 MHz. Met.
    * - 23
      - Benches took .ac operating points from ngspice's transient fallback: at ss_cold one
        offset sample read -61.7 dB at minimum gain and passed as a 99 dB span.
@@ -238,9 +239,12 @@ overdrive there in CI.
      - Every bench that takes a figure from .ac or .noise saves each operating point and fails
        when S_R, D_R, DP or DN stands more than 5 mV off its reference; the fallback runs for
        150 us (``optran``), long enough for the replica loops.
-     - ac, bw, noise, offset, ports, window, stability and op benches, and the model's own run
-     - The same sample reads -9.17 dB and a 43.5 dB span; at ss_cold 15 of 30 offset samples
-       take the settled fallback and the worst held node is 1.26 mV off. Met.
+     - ac, bw, noise, offset, ports, window, stability and op benches (row op_loop_error for
+       the op bench), and the model's own run
+     - In ``signoff sim signoff/albvga.toml offset --corner tt,ss_cold`` the same sample read
+       -9.17 dB and a 43.5 dB span, and 15 of 30 samples at ss_cold took the settled fallback
+       with the worst held node 1.26 mV off. In the CI run the smallest span of any sample is
+       38.14 dB (tt) and the op bench's held nodes are at most 0.092 mV off. Met.
    * - 24
      - The input common-mode window was about +-50 mV: the main fold had 82 mV of Vsd against
        155 mV of Vdsat at ff_hot, and XMFR ran in triode at maximum gain at every corner.
@@ -249,10 +253,10 @@ overdrive there in CI.
        0.17 to 0.19 V; XMFR as two units at the main fold's density.
      - op bench (row op_fold_margin); window bench at 0.30 and 0.40 V of input common mode
        (rows window_span, window_gain_max)
-     - Fold margin 126.2 mV worst at the five corners (ff_hot, XMFR); span 36.10 dB and
-       maximum gain 20.83 dB worst (ff_hot) at 0.30 and 0.40 V. A diagnostic scan met both
+     - Fold margin 128.1 mV worst at the five corners (ff_hot); span 36.11 dB (ss_hot) and
+       maximum gain 21.01 dB (ff_hot) worst at 0.30 and 0.40 V. A diagnostic scan met both
        limits from 0.15 to 0.55 V at every corner. At ff, 1.98 V, 85 C, resistors high the fold
-       margin is 45.7 mV (op bench), which stands in signoff/pending.
+       margin is 45.7 mV (``make crossings``), which stands in signoff/pending.
    * - 25
      - The gain constant follows beta, and the output offset with it: 102 mV sigma at ss_cold
        against 47.4 mV at tt.
@@ -260,9 +264,10 @@ overdrive there in CI.
      - The offset bench runs its 30 samples at ss_cold as well as tt, with offset_span at both
        and the offset referred to the input.
      - offset bench, 30 samples at tt and at ss_cold (rows offset_span, offset_vos_input)
-     - Input-referred sigma 2.07 mV at tt and 1.65 mV at ss_cold; output sigma 47.4 mV at tt
-       and 100.7 mV at ss_cold, which the 60 mV offset_vos row, held at tt, does not judge.
-       A constant-gm unit current for I_C2 is not built.
+     - Input-referred sigma 1.73 mV at tt and 1.34 mV at ss_cold; output sigma 44.2 mV at tt.
+       The output sigma at ss_cold read 100.7 mV in the offset run named in case 23, which the
+       60 mV offset_vos row, held at tt, does not judge. A constant-gm unit current for I_C2 is
+       not built.
    * - 26
      - I_M's source had 3.2 mV of saturation margin at ss_cold.
      - medium
@@ -279,5 +284,6 @@ overdrive there in CI.
        value do not enter.
      - signoff/albvga_crossings.toml in CI (binding rows, op_vov, op_vov_high at the six
        crossings); make crossings (doc/crossings.md)
-     - Bandwidth 2.071 MHz at ff, 1.62 V, 85 C; THD at minimum gain -43.92 dB at ss, 1.62 V,
-       85 C, resistors low; overdrive 341.2 to 351.2 mV at the eleven corners. Met.
+     - Bandwidth 2.028 MHz at ff, 1.62 V, 85 C; THD at minimum gain -43.94 dB at ss, 1.62 V,
+       85 C, resistors low, and -42.53 dB worst over the eleven corners; overdrive 342.9 to
+       351.2 mV at the eleven corners. Met.

@@ -148,13 +148,17 @@ def row_records(values, name, row, corners):
     records = values.get(name)
     if not records:
         raise DatasheetError(f"values.csv has no record of row {name}; a whole `signoff run` writes every row")
+    # mismatch samples run at tt unless the row names its corners
+    sample_corners = row.get("corners", ["tt"])
     if row.get("statistic"):
-        if len(records) != 1 or not STATISTIC.match(records[0]["where"]):
-            raise DatasheetError(f"row {name} holds {len(records)} records where one {row['statistic']} belongs")
+        if len(records) != len(sample_corners) or not all(STATISTIC.match(record["where"]) for record in records):
+            count = "one" if len(sample_corners) == 1 else str(len(sample_corners))
+            raise DatasheetError(f"row {name} holds {len(records)} records where {count} {row['statistic']} belongs")
         return records
     if row.get("samples"):
-        if len(records) != row["samples"] or not all(SAMPLE.match(record["where"]) for record in records):
-            raise DatasheetError(f"row {name} holds {len(records)} records where {row['samples']} samples belong")
+        count = row["samples"] * len(sample_corners)
+        if len(records) != count or not all(SAMPLE.match(record["where"]) for record in records):
+            raise DatasheetError(f"row {name} holds {len(records)} records where {count} samples belong")
         return records
     expected = row.get("corners", corners)
     found = [record["where"] for record in records]
@@ -169,14 +173,19 @@ def row_records(values, name, row, corners):
 def characteristic(records):
     """Minimum, typical (tt) and maximum of one row's records, and how they were taken."""
     first = records[0]["where"]
+    numbers = [record["value"] for record in records]
     statistic = STATISTIC.match(first)
     if statistic:
-        corner, kind, count = statistic.groups()
-        return None, records[0]["value"], None, f"{kind} of {count} samples at {corner}"
-    numbers = [record["value"] for record in records]
+        _, kind, count = statistic.groups()
+        by_corner = {STATISTIC.match(record["where"]).group(1): record["value"] for record in records}
+        taken = f"{kind} of {count} samples at {' and '.join(by_corner)}"
+        if len(records) == 1:
+            return None, numbers[0], None, taken
+        return min(numbers), by_corner.get("tt"), max(numbers), taken
     sample = SAMPLE.match(first)
     if sample:
-        return min(numbers), None, max(numbers), f"{len(numbers)} samples at {sample.group(1)}"
+        sample_corners = dict.fromkeys(SAMPLE.match(record["where"]).group(1) for record in records)
+        return min(numbers), None, max(numbers), f"{len(numbers)} samples at {' and '.join(sample_corners)}"
     by_corner = {record["where"]: record["value"] for record in records}
     typical = by_corner.get("tt")
     if len(numbers) == 1:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.datasheet import (SECTIONS, DatasheetError, characteristic, end_marker, figure_of_merit, main,
+from measure.datasheet import (SECTIONS, DatasheetError, characteristic, row_records, end_marker, figure_of_merit, main,
                                read_values, run_sections, start_marker)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,3 +219,37 @@ def test_project_configuration_has_every_row_the_datasheet_reads(monkeypatch):
         wanted |= set(derived_sources(name, rows))
     assert wanted <= set(rows), sorted(wanted - set(rows))
     assert len(derived_sources("pm_lowest", rows)) == 11
+
+
+# mismatch rows that run at two corners
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_samples_at_two_corners_give_their_range(order):
+    row = {"name": "offset_span", "samples": 2, "corners": list(order)}
+    values = {"tt": (38.0, 41.0), "ss_cold": (43.0, 36.5)}
+    records = [{"row": "offset_span", "where": f"{corner} sample {index + 1}", "value": value,
+                "unit": "dB", "netlist": "schematic"}
+               for corner in order for index, value in enumerate(values[corner])]
+    found = row_records({"offset_span": records}, "offset_span", row, ["tt", "ss_cold"])
+    low, typical, high, taken = characteristic(found)
+    assert (low, typical, high) == (36.5, None, 43.0)
+    assert taken == f"4 samples at {order[0]} and {order[1]}"
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_sigma_at_two_corners_keeps_tt_as_typical(order):
+    row = {"name": "offset_vos_input", "samples": 30, "statistic": "sigma", "corners": list(order)}
+    values = {"tt": 1.73, "ss_cold": 1.34}
+    records = [{"row": "offset_vos_input", "where": f"{corner}, sigma of 30 samples", "value": values[corner],
+                "unit": "mV", "netlist": "schematic"} for corner in order]
+    low, typical, high, taken = characteristic(row_records({"offset_vos_input": records}, "offset_vos_input",
+                                                           row, ["tt", "ss_cold"]))
+    assert (low, typical, high) == (1.34, 1.73, 1.73)
+    assert taken == f"sigma of 30 samples at {order[0]} and {order[1]}"
+
+
+def test_samples_short_of_a_corner_fail():
+    row = {"name": "offset_span", "samples": 2, "corners": ["tt", "ss_cold"]}
+    records = [{"row": "offset_span", "where": f"tt sample {index}", "value": 40.0, "unit": "dB",
+                "netlist": "schematic"} for index in (1, 2)]
+    with pytest.raises(DatasheetError, match="where 4 samples belong"):
+        row_records({"offset_span": records}, "offset_span", row, ["tt", "ss_cold"])

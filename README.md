@@ -14,7 +14,7 @@ straight in dB within about half a dB over y = +-0.7. The floor terms are larger
 reference design's 0.125 so that the triode Vds stays above 13 mV at minimum gain.
 
 ```
- VCTRL, VBIAS ──> vga_vtoi ──I_C2──> vga_bias (R1, V_T, S_REF, overdrive servo)
+ VCTRL, VBIAS ──> vga_vtoi ──I_C2──> vga_bias (R1, V_T, S_REF, bandgap and overdrive servo)
                      │                  │ S_REF, V_T
                      │                  v
                      │        2 x vga_ea (replica loops: V3, VC_R)
@@ -39,76 +39,94 @@ capacitors (cw_*) and junction areas. The IP has no logic.
 
 ## Results
 
-Every figure below is from one `signoff run` of signoff/albvga.toml: the whole circuit with
+Every figure below is from one `signoff run` of signoff/albvga.toml, in the CI run of commit
+695de10: the whole circuit with
 vga_core simulated from the extraction of its drawn layout and the other blocks as schematics
 with estimated wire capacitors and junction areas, at the five corners of the specification: tt
 (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, resistors and capacitors high) and
 ff_cold and ff_hot (1.98 V, -40 and 85 C, low). signoff records such a run as "schematic"
 because four of its five blocks are schematics, and notes that only those four had no layout
-extracted; the netlist column names the block that was simulated from its extraction. Worst is over the corners, or over the 30 mismatch samples at tt for the rows with
-samples. Rows not met stand in signoff/pending with their reason. Stretch rows gate nothing, and
+extracted; the netlist column names the block that was simulated from its extraction. Worst is over the corners, or over the 30 mismatch samples at tt (and at ss_cold for
+offset_span and offset_vos_input) for the rows with samples. Rows not met stand in signoff/pending with their reason. Stretch rows gate nothing, and
 rows with no limit are the project's own records.
 
 <!-- results: written by `make results` from the last `signoff run`; do not edit by hand -->
 
 | row | limit | unit | tt | worst | where | netlist | status |
 |---|---|---|---|---|---|---|---|
-| gain_span | at least 30 | dB | 39.87 | 36.18 | ff_hot | vga_core extracted | met |
-| gain_max | at least 18 | dB | 27.64 | 20.84 | ff_hot | vga_core extracted | met |
-| gain_linearity | at most 1.5 | dB | 0.7106 | 1.386 | ff_cold | vga_core extracted | met |
-| bandwidth | at least 1 | MHz | 1.625 | 1.237 | ss_cold | vga_core extracted | met |
-| noise | at most 100 | nV/rtHz | 46.01 | 79.43 | ff_hot | vga_core extracted | met |
-| thd_max_gain | at most -40 | dB | -71.89 | -62.95 | ff_hot | vga_core extracted | met |
-| thd_min_gain | at most -40 | dB | -43.26 | -42.52 | ff_cold | vga_core extracted | met |
-| output_cm | at most 50 | mV | 2.006 | 2.583 | ff_hot | vga_core extracted | met |
-| power | at most 1 | mW | 0.6212 | 0.6212 | tt | vga_core extracted | met |
-| noise_stretch | at most 50 | nV/rtHz | 46.01 | 79.43 | ff_hot | vga_core extracted | missed (stretch) |
-| gain_span_stretch | at least 40 | dB | 39.87 | 36.18 | ff_hot | vga_core extracted | missed (stretch) |
-| function_tt | at least 30 | dB | 39.87 | 39.87 | tt | vga_core extracted | met |
-| function | at least 30 | dB | 39.87 | 36.18 | ff_hot | vga_core extracted | met |
+| gain_span | at least 30 | dB | 39.76 | 36.13 | ss_hot | vga_core extracted | met |
+| gain_max | at least 18 | dB | 27.58 | 21.04 | ff_hot | vga_core extracted | met |
+| gain_linearity | at most 1.5 | dB | 0.7175 | 1.386 | ff_cold | vga_core extracted | met |
+| bandwidth | at least 1 | MHz | 1.576 | 1.209 | ss_cold | vga_core extracted | met |
+| noise | at most 100 | nV/rtHz | 45.1 | 77.68 | ff_hot | vga_core extracted | met |
+| thd_max_gain | at most -40 | dB | -72.28 | -70.24 | ss_cold | vga_core extracted | met |
+| thd_min_gain | at most -40 | dB | -43.3 | -42.53 | ff_cold | vga_core extracted | met |
+| output_cm | at most 50 | mV | 2.012 | 2.602 | ff_hot | vga_core extracted | met |
+| power | at most 1 | mW | 0.6482 | 0.6482 | tt | vga_core extracted | met |
+| noise_stretch | at most 50 | nV/rtHz | 45.1 | 77.68 | ff_hot | vga_core extracted | missed (stretch) |
+| gain_span_stretch | at least 40 | dB | 39.76 | 36.13 | ss_hot | vga_core extracted | missed (stretch) |
+| function_tt | at least 30 | dB | 39.85 | 39.85 | tt | vga_core extracted | met |
+| function | at least 30 | dB | 39.85 | 36.24 | ss_hot | vga_core extracted | met |
 | pm_vtoi_n | at least 45 | deg | 75.51 | 62.39 | ff_cold | vga_core extracted | met |
 | pm_vtoi_p | at least 45 | deg | 89.77 | 71.47 | ff_cold | vga_core extracted | met |
-| pm_ea_source | at least 45 | deg | 73.35 | 60.61 | ff_hot | vga_core extracted | met |
-| pm_ea_drain | at least 45 | deg | 91.37 | 86.99 | ss_cold | vga_core extracted | met |
-| pm_boost | at least 45 | deg | 63.2 | 61.23 | ff_cold | vga_core extracted | met |
-| pm_cmfb | at least 45 | deg | 60.65 | 55.84 | ff_cold | vga_core extracted | met |
-| output_cm_mismatch | at most 50 | mV |  | 20.73 | tt sample 14 | vga_core extracted | met |
-| offset_sigma | none | mV |  | 47.38 | tt, sigma of 30 samples | vga_core extracted | recorded |
-| model_agreement | at most 1 | dB | 0.08491 | 0.4182 | ss_cold | vga_core extracted | met |
-| op_vov | at least 300 | mV | 343 | 338.9 | ff_hot | vga_core extracted | met |
-| op_t_f | none |  | 0.9954 | 0.9944 to 0.9961 | every corner | vga_core extracted | recorded |
-| op_i_m | none | uA | 9.814 | 9.257 to 9.985 | every corner | vga_core extracted | recorded |
-| op_amplifier_floor | none | mV | 170.7 | 76.08 to 170.7 | every corner | vga_core extracted | recorded |
+| pm_ea_source | at least 45 | deg | 79.25 | 76.3 | ff_cold | vga_core extracted | met |
+| pm_ea_drain | at least 45 | deg | 87.51 | 84.75 | ss_cold | vga_core extracted | met |
+| pm_boost | at least 45 | deg | 96.51 | 87.08 | ff_hot | vga_core extracted | met |
+| pm_cmfb | at least 45 | deg | 61 | 56.17 | ff_cold | vga_core extracted | met |
+| output_cm_mismatch | at most 50 | mV |  | 16.76 | tt sample 19 | vga_core extracted | met |
+| offset_sigma | none | mV |  | 44.24 | tt, sigma of 30 samples | vga_core extracted | recorded |
+| model_agreement | at most 1 | dB | 0.07859 | 0.179 | ss_cold | vga_core extracted | met |
+| op_vov | at least 300 | mV | 343.4 | 343.4 | tt | vga_core extracted | met |
+| op_t_f | none |  | 0.9947 | 0.9936 to 0.9956 | every corner | vga_core extracted | recorded |
+| op_i_m | none | uA | 9.818 | 9.234 to 10.18 | every corner | vga_core extracted | recorded |
+| op_amplifier_floor | none | mV | 258.2 | 75.55 to 312.3 | every corner | vga_core extracted | recorded |
 | op_vtoi_margin | none | mV | 257.2 | 113.5 to 321.2 | every corner | vga_core extracted | recorded |
 | vtoi_span | none | dB | 42.05 | 38.09 to 48.09 | every corner | vga_core extracted | recorded |
-| vtoi_linearity | none | dB | 0.6855 | 0.3052 to 1.666 | every corner | vga_core extracted | recorded |
+| vtoi_linearity | none | dB | 0.6854 | 0.3052 to 1.666 | every corner | vga_core extracted | recorded |
 | devices_vth | none | V | 0.4701 | 0.2664 to 0.6913 | every corner | configured | recorded |
-| offset_gain_min | none | dB |  | 1.287 | tt, sigma of 30 samples | vga_core extracted | recorded |
-| offset_gain_max | none | dB |  | 1.597 | tt, sigma of 30 samples | vga_core extracted | recorded |
-| amp_offset_ea_source | at most 0.7 | mV |  | 0.382 | tt, sigma of 30 samples | vga_core extracted | met |
-| amp_offset_ea_drain | at most 0.7 | mV |  | 0.4387 | tt, sigma of 30 samples | vga_core extracted | met |
-| amp_offset_boost_p | at most 1 | mV |  | 0.3908 | tt, sigma of 30 samples | vga_core extracted | met |
-| amp_offset_boost_n | at most 1 | mV |  | 0.4557 | tt, sigma of 30 samples | vga_core extracted | met |
-| amp_offset_systematic | none | mV | 0.06396 | 0.05312 to 0.09487 | every corner | vga_core extracted | recorded |
-| pm_boost_tail | at least 45 | deg | 75.76 | 69.8 | ff_hot | vga_core extracted | met |
-| cm_loop_gain | at least 40 | dB | 69.2 | 63.42 | ff_hot | vga_core extracted | met |
-| offset_span | at least 30 | dB |  | 38.25 | tt sample 11 | vga_core extracted | met |
-| offset_vos | at most 60 | mV |  | 47.38 | tt, sigma of 30 samples | vga_core extracted | met |
-| op_vov_high | at most 360 | mV | 343.2 | 350.4 | ss_cold | vga_core extracted | met |
-| op_vds_min | at least 20 | mV | 17.61 | 13.5 | ff_cold | vga_core extracted | missed |
-| op_triode_margin | at least 50 | mV | 103.9 | 56.98 | ss_cold | vga_core extracted | met |
-| op_vds_floor | at most 2 | mV | 0.002197 | 0.09735 | ss_cold | vga_core extracted | met |
-| vtoi_y | none |  | 0.7317 | 0.657 to 0.8664 | every corner | vga_core extracted | recorded |
-| vtoi_kappa | 1.1 to 1.3 |  | 1.16 | 1.134 | ff_hot | vga_core extracted | met |
+| offset_gain_min | none | dB |  | 0.9323 | tt, sigma of 30 samples | vga_core extracted | recorded |
+| offset_gain_max | none | dB |  | 1.519 | tt, sigma of 30 samples | vga_core extracted | recorded |
+| amp_offset_ea_source | at most 0.7 | mV |  | 0.3515 | tt, sigma of 30 samples | vga_core extracted | met |
+| amp_offset_ea_drain | at most 0.7 | mV |  | 0.3289 | tt, sigma of 30 samples | vga_core extracted | met |
+| amp_offset_boost_p | at most 1 | mV |  | 0.396 | tt, sigma of 30 samples | vga_core extracted | met |
+| amp_offset_boost_n | at most 1 | mV |  | 0.4079 | tt, sigma of 30 samples | vga_core extracted | met |
+| amp_offset_systematic | none | mV | 0.06024 | 0.05289 to 0.09211 | every corner | vga_core extracted | recorded |
+| pm_boost_tail | at least 45 | deg | 88.93 | 80.16 | ff_hot | vga_core extracted | met |
+| cm_loop_gain | at least 40 | dB | 68.94 | 63.13 | ff_hot | vga_core extracted | met |
+| offset_span | at least 30 | dB |  | 38.14 | tt sample 8 | vga_core extracted | met |
+| offset_vos_input | none | mV |  | 1.339 to 1.734 | every corner | vga_core extracted | recorded |
+| offset_vos | at most 60 | mV |  | 44.24 | tt, sigma of 30 samples | vga_core extracted | met |
+| op_vov_high | at most 360 | mV | 343.5 | 351.2 | ss_cold | vga_core extracted | met |
+| op_vds_min | at least 20 | mV | 17.61 | 13.51 | ff_cold | vga_core extracted | missed |
+| op_loop_error | at most 5 | mV | 0.06024 | 0.09211 | ss_cold | vga_core extracted | met |
+| op_triode_margin | at least 50 | mV | 104.1 | 57.57 | ss_cold | vga_core extracted | met |
+| op_vds_floor | at most 2 | mV | 0.002524 | 0.09234 | ss_cold | vga_core extracted | met |
+| vtoi_y | none |  | 0.7317 | 0.657 to 0.8663 | every corner | vga_core extracted | recorded |
+| vtoi_kappa | 1.1 to 1.3 |  | 1.16 | 1.135 | ff_hot | vga_core extracted | met |
 | model_slope | none | 1/V | 2.421 | 2.078 to 3.187 | every corner | vga_core extracted | recorded |
-| model_offset_ratio | none |  | 1.16 | 1.134 to 1.208 | every corner | vga_core extracted | recorded |
-| model_gain_constant | none |  | 2.178 | 1.286 to 3.71 | every corner | vga_core extracted | recorded |
-| model_pole | none | MHz | 1.584 | 1.405 to 1.76 | every corner | vga_core extracted | recorded |
-| model_input_noise | none | nV/rtHz | 46.01 | 23.68 to 79.43 | every corner | vga_core extracted | recorded |
-| startup_zero | at most 0.01 | uA | 7.627e-09 | 3.22e-06 | ff_hot | vga_core extracted | met |
+| model_offset_ratio | none |  | 1.16 | 1.135 to 1.208 | every corner | vga_core extracted | recorded |
+| model_gain_constant | none |  | 2.203 | 1.322 to 3.735 | every corner | vga_core extracted | recorded |
+| model_pole | none | MHz | 1.577 | 1.4 to 1.753 | every corner | vga_core extracted | recorded |
+| model_input_noise | none | nV/rtHz | 45.09 | 22.74 to 77.68 | every corner | vga_core extracted | recorded |
+| startup_zero | at most 0.01 | uA | 4.211e-06 | 0.001233 | ff_hot | vga_core extracted | met |
 | startup | 0.99 to 1.01 |  | 1 | 1 | ss_cold | vga_core extracted | met |
-| pm_bias_servo | at least 45 | deg | 79.03 | 78.3 | ff_cold | vga_core extracted | met |
-| pm_bias_follower | at least 45 | deg | 62.92 | 58.98 | ff_cold | vga_core extracted | met |
+| pm_bias_servo | at least 45 | deg | 78.49 | 77.68 | ff_cold | vga_core extracted | met |
+| pm_bias_follower | at least 45 | deg | 63.07 | 59.25 | ff_cold | vga_core extracted | met |
+| gain_slope | none | dB/V | 58.48 | 52.51 to 68.15 | every corner | vga_core extracted | recorded |
+| output_cm_low | none | mV | -2.012 | -2.602 to -1.643 | every corner | vga_core extracted | recorded |
+| output_cm_high | none | mV | -1.07 | -1.418 to -0.768 | every corner | vga_core extracted | recorded |
+| ports_rin | none | kOhm | 220.8 | 189.3 to 251.3 | every corner | vga_core extracted | recorded |
+| ports_cin | none | pF | 0.3487 | 0.3358 to 0.3666 | every corner | vga_core extracted | recorded |
+| ports_rout_max_gain | none | kOhm | 375.7 | 291.6 to 499.8 | every corner | vga_core extracted | recorded |
+| ports_rout_min_gain | none | kOhm | 36.81 | 29.35 to 45.48 | every corner | vga_core extracted | recorded |
+| op_i_m_margin | at least 50 | mV | 387.9 | 154.2 | ss_cold | vga_core extracted | met |
+| startup_reference_zero | at most 0.01 | uA | 4.482e-06 | 0.001292 | ff_hot | vga_core extracted | met |
+| startup_reference | 0.99 to 1.01 |  | 1 | 1 | ss_hot | vga_core extracted | met |
+| op_fold_margin | at least 50 | mV | 224.5 | 128.1 | ff_hot | vga_core extracted | met |
+| pm_boost_cm | at least 45 | deg | 76.11 | 61.14 | ff_hot | vga_core extracted | met |
+| pm_boost_dm | at least 45 | deg | 91.68 | 88.53 | ff_hot | vga_core extracted | met |
+| window_span | at least 30 | dB | 39.73 | 36.11 | ss_hot | vga_core extracted | met |
+| window_gain_max | at least 18 | dB | 27.58 | 21.01 | ff_hot | vga_core extracted | met |
 
 <!-- end of results -->
 
@@ -135,15 +153,15 @@ a comparison with the reference design, and what changed in the port to SKY130.
 
 The input common-mode sense puts about 100 kOhm from each input to VCMIN, so the inputs load
 the source and any stage before them. The ports bench records the differential impedances at
-the five corners (`signoff sim signoff/albvga.toml ports`, one run at tt and one at the four
-others):
+the five corners; the figures below are from the whole `signoff run` of signoff/albvga.toml that
+also wrote the results table above:
 
 | port figure, differential | tt | over the five corners |
 |---|---|---|
 | input resistance, lowest of VCTRL min, mid and max | 220.8 kOhm | 189.3 (ff_cold) to 251.3 kOhm (ss_hot) |
-| input capacitance at 100 kHz, highest of the three | 0.349 pF | 0.334 (ff_hot) to 0.366 pF (ss_cold) |
-| output resistance at maximum gain | 379.2 kOhm | 289.4 (ff_hot) to 505.6 kOhm (ss_cold) |
-| output resistance at minimum gain | 36.9 kOhm | 29.4 (ff_cold) to 45.6 kOhm (ss_hot) |
+| input capacitance at 100 kHz, highest of the three | 0.349 pF | 0.336 (ss_hot) to 0.367 pF (ss_cold) |
+| output resistance at maximum gain | 375.7 kOhm | 291.6 (ff_hot) to 499.8 kOhm (ss_cold) |
+| output resistance at minimum gain | 36.8 kOhm | 29.4 (ff_cold) to 45.5 kOhm (ss_hot) |
 
 ### Input common-mode window
 

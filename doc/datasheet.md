@@ -23,7 +23,7 @@ gain rises with VCTRL.
 ## Block diagram
 
 ```
- VCTRL, VBIAS ──> vga_vtoi ──I_C2──> vga_bias (R1, V_T, S_REF, overdrive servo)
+ VCTRL, VBIAS ──> vga_vtoi ──I_C2──> vga_bias (R1, V_T, S_REF, bandgap and overdrive servo)
                      │                  │ S_REF, V_T
                      │                  v
                      │        2 x vga_ea (replica loops: V3, VC_R)
@@ -35,7 +35,7 @@ gain rises with VCTRL.
 
 | block | contents |
 |---|---|
-| vga_bias | IREF mirror tree, input common-mode sense (VCMIN), S_REF tracker held at a fixed overdrive by a servo, R1 and V_T |
+| vga_bias | IREF mirror tree, input common-mode sense (VCMIN), a current-mode bandgap that sets the triode overdrive, S_REF tracker held at that overdrive by a servo, R1 and V_T |
 | vga_vtoi | control dividers, NMOS and PMOS square-law pairs with OTA source servos, the I_C1 and I_C2 outputs |
 | vga_ea | precise folded-cascode error amplifier, two instances (ea_source and ea_drain, the replica's source and drain loops) |
 | vga_boost | fast folded-cascode drain boost without an output mirror, two instances (boost_p and boost_n) |
@@ -100,23 +100,23 @@ status of each row are in the Results section of the README.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| Maximum gain | VCTRL = VBIAS + 350 mV, 100 kHz | 20.84 | 27.64 | 35.73 | dB | vga_core extracted, five corners |
-| Minimum gain | VCTRL = VBIAS - 350 mV, 100 kHz | -15.34 | -12.22 | -9.711 | dB | vga_core extracted, five corners |
-| Gain span | VCTRL = VBIAS +- 350 mV, 100 kHz | 36.18 | 39.87 | 45.44 | dB | vga_core extracted, five corners |
-| Gain error from its best straight line | over the control range, 15 points | 0.5239 | 0.7106 | 1.386 | dB | vga_core extracted, five corners |
-| -3 dB bandwidth | maximum gain, 200 fF per side | 1.237 | 1.625 | 1.663 | MHz | vga_core extracted, five corners |
-| Input-referred noise | maximum gain, 200 kHz, source resistors excluded | 23.68 | 46.01 | 79.43 | nV/rtHz | vga_core extracted, five corners |
-| THD | maximum gain, 100 kHz, 400 mVpp differential output | -72.7 | -71.89 | -62.95 | dB | vga_core extracted, five corners |
-| THD | minimum gain, 100 kHz, 400 mVpp differential input | -44.33 | -43.26 | -42.52 | dB | vga_core extracted, five corners |
-| Output common mode from VBIAS | 9 control levels, and a 400 mVpp tone at maximum gain | 1.633 | 2.006 | 2.583 | mV | vga_core extracted, five corners |
-| Supply power | worst over 9 control levels |  | 0.6212 |  | mW | vga_core extracted, tt |
-| Output common mode from VBIAS, mismatch | both ends of the control range | 0.3504 |  | 20.73 | mV | vga_core extracted, 30 samples at tt |
-| Differential output offset, sigma | maximum gain, untrimmed |  | 47.38 |  | mV | vga_core extracted, sigma of 30 samples at tt |
-| Gain span, mismatch | VCTRL = VBIAS +- 350 mV | 38.25 |  | 41.43 | dB | vga_core extracted, 30 samples at tt |
-| Minimum gain, sigma | VCTRL = VBIAS - 350 mV |  | 1.287 |  | dB | vga_core extracted, sigma of 30 samples at tt |
-| Maximum gain, sigma | VCTRL = VBIAS + 350 mV |  | 1.597 |  | dB | vga_core extracted, sigma of 30 samples at tt |
-| Common-mode loop gain | lowest frequency, worst of VCTRL minimum, mid and maximum | 63.42 | 69.2 | 70.74 | dB | vga_core extracted, five corners |
-| Phase margin, lowest loop | every loop, worst of VCTRL minimum, mid and maximum | 55.84 | 60.65 | 63.32 | deg | vga_core extracted, five corners |
+| Maximum gain | VCTRL = VBIAS + 350 mV, 100 kHz | 21.04 | 27.58 | 35.62 | dB | vga_core extracted, five corners |
+| Minimum gain | VCTRL = VBIAS - 350 mV, 100 kHz | -15.2 | -12.18 | -9.691 | dB | vga_core extracted, five corners |
+| Gain span | VCTRL = VBIAS +- 350 mV, 100 kHz | 36.13 | 39.76 | 45.31 | dB | vga_core extracted, five corners |
+| Gain error from its best straight line | over the control range, 15 points | 0.5332 | 0.7175 | 1.386 | dB | vga_core extracted, five corners |
+| -3 dB bandwidth | maximum gain, 200 fF per side | 1.209 | 1.576 | 1.932 | MHz | vga_core extracted, five corners |
+| Input-referred noise | maximum gain, 200 kHz, source resistors excluded | 22.74 | 45.1 | 77.68 | nV/rtHz | vga_core extracted, five corners |
+| THD | maximum gain, 100 kHz, 400 mVpp differential output | -72.81 | -72.28 | -70.24 | dB | vga_core extracted, five corners |
+| THD | minimum gain, 100 kHz, 400 mVpp differential input | -44.4 | -43.3 | -42.53 | dB | vga_core extracted, five corners |
+| Output common mode from VBIAS | 9 control levels, and a 400 mVpp tone at maximum gain | 1.643 | 2.012 | 2.602 | mV | vga_core extracted, five corners |
+| Supply power | worst over 9 control levels |  | 0.6482 |  | mW | vga_core extracted, tt |
+| Output common mode from VBIAS, mismatch | both ends of the control range | 1.72 |  | 16.76 | mV | vga_core extracted, 30 samples at tt |
+| Differential output offset, sigma | maximum gain, untrimmed |  | 44.24 |  | mV | vga_core extracted, sigma of 30 samples at tt |
+| Gain span, mismatch | VCTRL = VBIAS +- 350 mV | 38.14 |  | 51.08 | dB | vga_core extracted, 60 samples at tt and ss_cold |
+| Minimum gain, sigma | VCTRL = VBIAS - 350 mV |  | 0.9323 |  | dB | vga_core extracted, sigma of 30 samples at tt |
+| Maximum gain, sigma | VCTRL = VBIAS + 350 mV |  | 1.519 |  | dB | vga_core extracted, sigma of 30 samples at tt |
+| Common-mode loop gain | lowest frequency, worst of VCTRL minimum, mid and maximum | 63.13 | 68.94 | 70.4 | dB | vga_core extracted, five corners |
+| Phase margin, lowest loop | every loop, worst of VCTRL minimum, mid and maximum | 56.17 | 61 | 63.63 | deg | vga_core extracted, five corners |
 
 <!-- end of electrical -->
 
@@ -181,20 +181,20 @@ control points, at most 1 dB at every corner.
 
 | parameter | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| a | 1/V | 2.421 | 2.841 | 2.078 | 3.187 | 2.237 |
-| kappa |  | 1.16 | 1.208 | 1.142 | 1.182 | 1.134 |
-| inversion_n |  | 4.018 | 3.878 | 4.924 | 2.697 | 3.849 |
-| inversion_p |  | 2.046 | 2.337 | 2.412 | 1.439 | 1.719 |
-| generator_residual_db | dB | 0.02737 | 0.1671 | 0.01369 | 0.1846 | 0.03461 |
-| b |  | 2.178 | 3.71 | 2.396 | 2.19 | 1.286 |
-| gm_compression |  | 0.04797 | 0.06013 | 0.05188 | 0.04488 | 0.04143 |
-| ro_exponent |  | 0.9473 | 0.9517 | 0.9405 | 0.95 | 0.9426 |
-| pole | MHz | 1.584 | 1.437 | 1.405 | 1.76 | 1.44 |
-| pole_exponent |  | -0.02006 | 0.09615 | -0.03613 | 0.03982 | 0.02352 |
-| input_noise | nV/rtHz | 46.01 | 23.68 | 57.14 | 32.7 | 79.43 |
-| swing | V | 1.219 | 1.104 | 1.115 | 1.288 | 1.204 |
+| a | 1/V | 2.421 | 2.84 | 2.078 | 3.187 | 2.237 |
+| kappa |  | 1.16 | 1.208 | 1.142 | 1.182 | 1.135 |
+| inversion_n |  | 4.018 | 3.885 | 4.924 | 2.697 | 3.848 |
+| inversion_p |  | 2.046 | 2.339 | 2.412 | 1.439 | 1.719 |
+| generator_residual_db | dB | 0.02737 | 0.167 | 0.0137 | 0.1845 | 0.03461 |
+| b |  | 2.203 | 3.735 | 2.416 | 2.226 | 1.322 |
+| gm_compression |  | 0.05048 | 0.05803 | 0.05443 | 0.04745 | 0.04216 |
+| ro_exponent |  | 0.9448 | 0.9491 | 0.9378 | 0.9507 | 0.9462 |
+| pole | MHz | 1.577 | 1.427 | 1.4 | 1.753 | 1.688 |
+| pole_exponent |  | -0.1027 | 0.01785 | -0.1184 | -0.0403 | -0.2288 |
+| input_noise | nV/rtHz | 45.09 | 22.74 | 56.54 | 31.43 | 77.68 |
+| swing | V | 1.246 | 1.116 | 1.145e-06 | 1.307 | 1.285 |
 | vdd | V | 1.8 | 1.62 | 1.62 | 1.98 | 1.98 |
-| gain_error_db (model_agreement) | dB | 0.08491 | 0.4182 | 0.07037 | 0.1577 | 0.0667 |
+| gain_error_db (model_agreement) | dB | 0.07859 | 0.179 | 0.07574 | 0.1346 | 0.05244 |
 
 Fitted by the model bench of the same run at each corner, vga_core extracted.
 
@@ -217,15 +217,15 @@ span, the bandwidth and the power of the run and the drawn area.
 
 | quantity | Yang and Wang, Tables 2 and 3 | albvga, tt | albvga, every corner |
 |---|---|---|---|
-| Gain (dB) | -3 to 45 | -12.2 to 27.6 | minimum -15.3 to -9.7, maximum 20.8 to 35.7 |
-| Tunable gain (dB) | 48 | 39.9 | 36.2 to 45.4 |
-| Minimum bandwidth (MHz) | 3, unloaded, simulated | 1.63, 200 fF per side | 1.24 to 1.66 |
-| THD (dB) | -42 | -71.9 at maximum gain, -43.3 at minimum gain | -72.7 to -63.0 at maximum gain, -44.3 to -42.5 at minimum gain |
-| Noise | 2.5 uV/rtHz | 46.0 nV/rtHz at 200 kHz, input-referred | 23.7 to 79.4 nV/rtHz |
-| Power (mW) | 0.433 to 0.549, simulated over the gain range | 0.621, worst over the control range |  |
+| Gain (dB) | -3 to 45 | -12.2 to 27.6 | minimum -15.2 to -9.7, maximum 21.0 to 35.6 |
+| Tunable gain (dB) | 48 | 39.8 | 36.1 to 45.3 |
+| Minimum bandwidth (MHz) | 3, unloaded, simulated | 1.58, 200 fF per side | 1.21 to 1.93 |
+| THD (dB) | -42 | -72.3 at maximum gain, -43.3 at minimum gain | -72.8 to -70.2 at maximum gain, -44.4 to -42.5 at minimum gain |
+| Noise | 2.5 uV/rtHz | 45.1 nV/rtHz at 200 kHz, input-referred | 22.7 to 77.7 nV/rtHz |
+| Power (mW) | 0.433 to 0.549, simulated over the gain range | 0.648, worst over the control range |  |
 | Supply (V) | 1.8 | 1.8 | 1.62 to 1.98 |
-| Area (mm2) | 0.0045, core | 0.0854, vga_core alone |  |
-| FOM, Eq. (26) (dB MHz / (mW mm2)) | 58,288 | 1,222 |  |
+| Area (mm2) | 0.0045, core | 0.0896, vga_core alone |  |
+| FOM, Eq. (26) (dB MHz / (mW mm2)) | 58,288 | 1,079 |  |
 
 albvga's columns are from the same run (vga_core extracted, five corners), with the area of vga_core from `signoff run` of its own configuration.
 
@@ -240,7 +240,7 @@ named.
 
 | change | reason | figure and run |
 |---|---|---|
-| The triode pair's source follows S_REF, made in vga_bias by a pfet_01v8_lvt tracker whose gate sits on the sensed input common mode (VCMIN) and whose overdrive a servo holds. The reference design fixes the source at its bias voltage (Eq. (20)). | With a fixed source the overdrive follows the threshold of pfet_01v8_lvt, which runs from 0.27 to 0.69 V over the corners (devices bench). The channel conductance, the noise and the fold's burden would then double between corners. | Triode overdrive 338.9 mV (ff_hot) to 350.4 mV (ss_cold), op bench. At the crossings (`make crossings`) it runs from 272 to 421 mV, which is still open. |
+| The triode pair's source follows S_REF, made in vga_bias by a pfet_01v8_lvt tracker whose gate sits on the sensed input common mode (VCMIN) and whose overdrive a servo holds against a current-mode bandgap (a resistor ratio times a junction voltage, so the supply and the resistors' absolute value do not enter). The reference design fixes the source at its bias voltage (Eq. (20)). | With a fixed source the overdrive follows the threshold of pfet_01v8_lvt, which runs from 0.27 to 0.69 V over the corners (devices bench). The channel conductance, the noise and the fold's burden would then double between corners. | Triode overdrive 343.4 mV (tt) to 351.2 mV (ss_cold) at the five corners and 342.9 to 350.5 mV at the six crossings, op bench in the CI run of 695de10 (signoff/albvga.toml and signoff/albvga_crossings.toml). |
 | VBIAS is the VDD/2 reference that the receiver's control and the next filter share. It is the centre of the control range and the target of the output common mode, and it feeds only gates and the control dividers. | Once the triode source is taken from the input common mode, the bias pin no longer sets an operating point inside the stage, so it can serve as the common-mode reference of the chain. | Output common mode 1.6 mV (ss_cold) to 2.6 mV (ff_hot) from VBIAS, cm bench. |
 | Each square-law pair in vga_vtoi is driven from divided levels of VBIAS and VCTRL, and its sources sit on a node that an OTA servo holds so that a reference device carries I_0. The reference design drives its pairs at VDD/2 +- dV with the sources on the rails. | Its slope a = 1 / (VDD/2 - Vth) moves with the threshold and the supply. With the servo, y = m dV / Vov0, and the threshold and the supply cancel. A flipped voltage follower in place of the OTA forces its reference device into triode. | Smallest Vds - Vdsat of any generator device 113.5 mV (ff_hot) to 321 mV (ff_cold), op bench. I_C2 / I_C1 spans 38.1 to 48.1 dB, vtoi bench. |
 | Each drain of the triode pair is held at V_T by a regulated cascode, a pfet_01v8_lvt common-gate fold device whose gate a vga_boost amplifier drives. | At minimum gain the triode device's channel conductance is many times its gm, so a plain common gate passes only a small part of the signal current, and its spread over the control range bends the gain law. | Fold transfer T_F 0.994 to 0.996 at minimum gain, op bench. Best-line error 0.71 dB at tt and 1.39 dB at worst (ff_cold), ac bench. |
@@ -248,5 +248,5 @@ named.
 | Two amplifier cells replace one. vga_ea is a precise, slow folded-cascode amplifier for the replica loops, and vga_boost is a fast folded-cascode drain boost without an output mirror. | One cell served both the slow replica loops and the fast boosts. Its input offset sigma was 3.7 to 4.4 mV against the 1 mV that the Vds budget needs, and the gain at VCTRL minimum spread from -1.7 to -13.1 dB over 30 samples. The boost's output mirror gave 29 percent of the noise power at ff_hot. These figures are from the first whole circuit's signoff run on the schematic, a diagnostic deck under `signoff sim --samples 30` and a .noise run at ff_hot. | Input offset sigma 0.38 to 0.46 mV for the four amplifiers, amplifiers bench, 30 samples at tt. |
 | The common-mode amplifier, a degenerated differential-difference pair whose gates sit on VOUTP, VOUTN and VBIAS, drives all of the output sink MO1 through a 1:4 mirror into a node with 6 pF to VSS, the loop's dominant pole. Nothing is trimmed at tt. | The second edition split MO1 into a fed-forward part trimmed at tt and a small part that the common-mode amplifier drove, which left too little loop gain at minimum gain. The output common mode was then 54 to 66 mV off at the four outer corners (the first whole circuit's signoff run). | Common-mode loop gain 63.4 dB (ff_hot) to 70.7 dB (ff_cold) and phase margin 55.8 to 63.3 deg, stability bench. Output common mode 1.6 to 2.6 mV off, cm bench. |
 | The generator's floor terms are 0.25 for I_C2 and 0.15 for I_C1, in place of the reference design's 0.125 for both. | A larger floor raises I_C2 at minimum gain, and with it the triode Vds, against which the amplifier offsets move the minimum gain. Raising both floors to 0.25 bent the law past the 1.5 dB linearity limit (1.82 dB at ss_cold), so the I_C1 side stays at 0.15. | Triode Vds at minimum gain 7.5 to 14.8 mV with 0.125 (op bench on the schematic at the five corners), and 13.5 to 22.7 mV with 0.25 and 0.15 (op bench at the five corners in the whole signoff run with vga_core extracted, the README's results table at a5de90a). It is still under the 20 mV of the op_vds_min row, which stays open after three recorded attempts. |
-| The triode pair, the replica device, the fold devices and the long copies of I_C1 are pfet_01v8_lvt, each pair device in its own n-well tied to its source. The input pair uses L = 2 um and the generator's square-law pairs L = 12 um. ro is set by the nfet sinks MO1 at L = 0.15 um. | The threshold of pfet_01v8 left the generator's diodes too low for their copies. Long channels keep square-law behaviour. The Early voltage of lvt output sources rises with current, so their ro followed 1 / I_C1 poorly, while the short nfet's Early voltage stays nearly constant over the control range. | Gain span 36.2 dB (ff_hot) to 45.4 dB (ss_cold), ac bench. Power 0.621 mW at tt, power bench. |
-| The inputs sit at 0.35 V of common mode. | The triode pair's source sits at the input common mode plus \|Vth\| plus the overdrive, and the tail above it needs room under VDD at ss_cold. | Every bench feeds the input at 0.35 V. |
+| The triode pair, the replica device, the fold devices and the long copies of I_C1 are pfet_01v8_lvt, each pair device in its own n-well tied to its source. The input pair uses L = 2 um and the generator's square-law pairs L = 12 um. ro is set by the nfet sinks MO1 at L = 0.15 um. | The threshold of pfet_01v8 left the generator's diodes too low for their copies. Long channels keep square-law behaviour. The Early voltage of lvt output sources rises with current, so their ro followed 1 / I_C1 poorly, while the short nfet's Early voltage stays nearly constant over the control range. | Gain span 36.1 dB (ss_hot) to 45.3 dB (ss_cold), ac bench. Power 0.648 mW at tt, power bench, both in the CI run of 695de10. |
+| The inputs sit at 0.35 V of common mode. | The triode pair's source sits at the input common mode plus \|Vth\| plus the overdrive, and the tail above it needs room under VDD at ss_cold. | Every bench feeds the input at 0.35 V, and the window bench holds the gain law at 0.30 and 0.40 V at every corner (span at least 36.1 dB, maximum gain at least 21.0 dB, CI run of 695de10). |
