@@ -201,6 +201,12 @@ make        # draw vga_core, then run the whole circuit from power-up at tt
 make test   # draw vga_core, run the measurement tests (pytest), then `signoff run` on each configuration
 ```
 
+On this project's 8-core machine `make` takes about 2.5 minutes (18 s to draw vga_core and 2 min
+11 s for the function bench at tt). `make test` took 25 min 20 s in the CI run of commit 177a092,
+with 184 CPU-minutes of simulation; the three sign-off configurations run side by side, and
+signoff/albvga.toml alone took 23 minutes of that. On a 2-core machine expect about three times
+as long.
+
 Other targets:
 
 | target | what it does |
@@ -244,8 +250,9 @@ The script fails, and writes no GDS, when a schematic device is not drawn or whe
 of any group's classes differ by more than a 5 nm grid step. signoff/vga_core.toml (kind analog)
 holds DRC (KLayout and Magic), LVS (netgen) and the extraction on the built GDS, and its own
 row, core_gain_max: the maximum gain of the whole circuit around the extracted core, at least
-18 dB at every corner. Its last run passed every check (SIGNOFF PASS) and measured an area of
-85,356 um2 (213 x 400 um), of which the twelve MIM capacitor units take about 8,300 um2.
+18 dB at every corner. Its run in the CI run of commit 695de10 passed every check (SIGNOFF
+PASS) and measured an area of 89,620 um2 (213.2 x 420.4 um), of which the twelve MIM capacitor
+units take about 8,300 um2.
 
 ![vga_core layout](doc/plots/vga_core_layout.png)
 

@@ -207,8 +207,8 @@ process. Its gain range is measured, and it fell 12 dB short of its simulation b
 stage could not carry the current at low control voltage (Section 3). Its bandwidth and power are
 simulations, the bandwidth with no load, and Table 2 gives its noise without a frequency or a
 reference point. albvga's bandwidth is taken at maximum gain into 200 fF
-per side, the next filter's input. albvga's area is that of the drawn vga_core alone (85,356 um2
-in the last `signoff run` of signoff/vga_core.toml), since vga_bias, vga_vtoi, vga_ea and
+per side, the next filter's input. albvga's area is that of the drawn vga_core alone (89,620 um2
+in the `signoff run` of signoff/vga_core.toml in the CI run of 695de10), since vga_bias, vga_vtoi, vga_ea and
 vga_boost are not drawn. The figure of merit is that of Eq. (26), tunable gain times bandwidth
 over power times area in dB MHz / (mW mm2). `make datasheet` computes albvga's at tt from the gain
 span, the bandwidth and the power of the run and the drawn area.
