@@ -204,8 +204,8 @@ make test   # draw vga_core, run the measurement tests (pytest), then `signoff r
 On this project's 8-core machine `make` takes about 2.5 minutes (18 s to draw vga_core and 2 min
 11 s for the function bench at tt). `make test` took 25 min 20 s in the CI run of commit 177a092,
 with 184 CPU-minutes of simulation; the three sign-off configurations run side by side, and
-signoff/albvga.toml alone took 23 minutes of that. On a 2-core machine expect about three times
-as long.
+signoff/albvga.toml alone took 23 minutes of that. On a 2-core machine the same 184 CPU-minutes
+need at least 92 minutes.
 
 Other targets:
 
