@@ -1,7 +1,6 @@
 """Two stage models in cascade"""
 
 import datetime
-import json
 import math
 import os
 import subprocess
