@@ -11,7 +11,7 @@ from measure.generator import FLOOR_C1, FLOOR_C2, end_y, fit_y
 from measure.loopgain import low_frequency_gain_db, phase_margin, tian_loop_gain
 from measure.noisedevices import block_shares, largest, read_contributions
 from measure.offsets import AMPLIFIERS, amplifier_offsets
-from measure.operating import check_operating_points, loop_errors, report_fallbacks
+from measure.operating import check_operating_points, report_fallbacks
 from measure.ports import input_impedance, output_impedance, parallel_rc
 from measure.rawfile import RawFileError, read_raw
 from measure.showtable import instance, read_show, saturation_margins
@@ -51,12 +51,7 @@ def show(name, value):
 
 def loop_error_mv(plots, labels):
     """Largest held-node error over the operating points, in mV, each printed, and any fallback noted."""
-    worst = 0.0
-    for plot, label in zip(plots, labels):
-        errors = loop_errors(plot)
-        print(f"operating point at {label}: "
-              + ", ".join(f"{name} {value * 1000:+.3f} mV" for name, value in errors.items()))
-        worst = max([worst] + [abs(value) for value in errors.values()])
+    worst = check_operating_points(plots, labels, limit=None)
     report_fallbacks(run_folder())
     return worst * 1000
 

@@ -27,8 +27,11 @@ def loop_errors(plot):
     return errors
 
 
-def check_operating_points(plots, labels):
-    """Print the loop errors of each operating point, and fail where one exceeds ERROR_LIMIT."""
+def check_operating_points(plots, labels, limit=ERROR_LIMIT):
+    """Print the loop errors of each operating point and return the largest, in volts.
+
+    Fails where one exceeds the limit; a limit of None leaves the judgement to a row.
+    """
     if len(plots) != len(labels):
         raise RawFileError(f"{len(plots)} operating points for {len(labels)} analyses")
     worst = 0.0
@@ -37,9 +40,9 @@ def check_operating_points(plots, labels):
         print(f"operating point at {label}: "
               + ", ".join(f"{name} {value * 1000:+.3f} mV" for name, value in errors.items()))
         for name, value in errors.items():
-            if abs(value) > ERROR_LIMIT:
+            if limit is not None and abs(value) > limit:
                 raise ValueError(f"{name} is {value * 1000:+.2f} mV off its reference at {label}, "
-                                 f"beyond {ERROR_LIMIT * 1000:g} mV, so that operating point has not settled")
+                                 f"beyond {limit * 1000:g} mV, so that operating point has not settled")
             worst = max(worst, abs(value))
     return worst
 
