@@ -103,7 +103,7 @@ status of each row are in the Results section of the README.
 | Maximum gain | VCTRL = VBIAS + 350 mV, 100 kHz | 21.04 | 27.58 | 35.62 | dB | vga_core extracted, five corners |
 | Minimum gain | VCTRL = VBIAS - 350 mV, 100 kHz | -15.2 | -12.18 | -9.691 | dB | vga_core extracted, five corners |
 | Gain span | VCTRL = VBIAS +- 350 mV, 100 kHz | 36.13 | 39.76 | 45.31 | dB | vga_core extracted, five corners |
-| Gain error from its best straight line | over the control range, 15 points | 0.5332 | 0.7175 | 1.386 | dB | vga_core extracted, five corners |
+| Gain error from its best straight line | largest distance from the least-squares line through 15 points, 50 mV apart | 0.5332 | 0.7175 | 1.386 | dB | vga_core extracted, five corners |
 | -3 dB bandwidth | maximum gain, 200 fF per side | 1.209 | 1.576 | 1.932 | MHz | vga_core extracted, five corners |
 | Input-referred noise | maximum gain, 200 kHz, source resistors excluded | 22.74 | 45.1 | 77.68 | nV/rtHz | vga_core extracted, five corners |
 | THD | maximum gain, 100 kHz, 400 mVpp differential output | -72.81 | -72.28 | -70.24 | dB | vga_core extracted, five corners |
