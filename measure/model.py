@@ -23,6 +23,8 @@ POINTS = 9
 SPAN = 0.35
 MIDDLE = POINTS // 2
 FREQUENCY = 100e3
+OVERDRIVE = 0.2
+OVERDRIVE_TOLERANCE = 1e-3
 
 # The model is held against the transistors at levels that no parameter was fitted on: the eight
 # midpoints between fitted levels, and a quarter step above the minimum, where the floor terms bend the law.
@@ -163,7 +165,7 @@ write model_op.raw {operating_point}
 alter vinp dc = 0.1
 alter vinn dc = -0.1
 op
-write swing.raw v(voutp) v(voutn)
+write swing.raw v(voutp) v(voutn) v(inp_s) v(inn_s) {operating_point}
 .endc
 .end
 """
@@ -292,6 +294,19 @@ def check_blocks(folder):
     labels += [f"gain, VCTRL {level * 1000:+.1f} mV from VBIAS" for level in CHECK_LEVELS]
     labels += ["response at minimum gain", "response at maximum gain", "noise at maximum gain"]
     check_operating_points(records(folder, "model_op.raw", len(labels)), labels)
+
+    # the overdriven point must hold its input, or it is another operating point
+    swing = records(folder, "swing.raw", 1)
+    check_operating_points(swing, ["overdriven output at maximum gain"])
+    check_overdrive(swing[0])
+
+
+def check_overdrive(plot):
+    """Fail where the overdriven record does not end with its differential DC at the sources."""
+    applied = float(np.real(plot["v(inp_s)"][-1] - plot["v(inn_s)"][-1]))
+    if not abs(applied - OVERDRIVE) <= OVERDRIVE_TOLERANCE:
+        raise ValueError(f"the overdriven point holds {applied * 1000:+.1f} mV of differential input at its "
+                         f"sources, not {OVERDRIVE * 1000:+.0f} mV, so its output is not the stage's limit")
 
 
 def fit(blocks):
