@@ -287,3 +287,9 @@ triode overdrive there in CI.
      - Bandwidth 2.028 MHz at ff, 1.62 V, 85 C; THD at minimum gain -43.94 dB at ss, 1.62 V,
        85 C, resistors low, and -42.53 dB worst over the eleven corners; overdrive 342.9 to
        351.2 mV at the eleven corners. Met.
+   * - 28
+     - The model's swing at ss_hot, 1.1e-6 V, came from a fallback that dropped the input.
+     - medium
+     - Overdrive ramped in from the settled point; input and settling checked.
+     - model bench
+     - 1.146 V at ss_hot (``signoff sim``). Met.

@@ -13,7 +13,8 @@ from measure.generator import FLOOR_C1, FLOOR_C2
 from measure.modelfit import (LOAD_CAPACITANCE, fit_generator, fit_gm_compression, fit_pole, fit_ro_exponent,
                               gain_error_db, generator_currents, internal_pole, model_gain_db, model_response,
                               output_conductance, output_side_resistance)
-from measure.operating import check_operating_points
+from measure.offsets import SETTLED_SPREAD, amplifier_offsets
+from measure.operating import ERROR_LIMIT, check_operating_points
 from measure.ports import input_impedance, parallel_rc
 from measure.rawfile import RawFileError, read_raw
 
@@ -162,9 +163,12 @@ setplot previous
 write model_op.raw {operating_point}
 
 * differential output limit, overdriven at maximum gain
-alter vinp dc = 0.1
-alter vinn dc = -0.1
-op
+* An op with the inputs' DC altered can fall back to a transient that keeps the sources' waveform
+* values, the undriven point. The overdrive therefore ramps in over 20 us from the settled point and
+* is held.
+alter @vinp[pulse] = [ 0 {half_overdrive} 1u 20u 20u 1 2 ]
+alter @vinn[pulse] = [ 0 -{half_overdrive} 1u 20u 20u 1 2 ]
+tran 100n 60u
 write swing.raw v(voutp) v(voutn) v(inp_s) v(inn_s) {operating_point}
 .endc
 .end
@@ -272,7 +276,7 @@ def measure_blocks(folder):
 
     ends = records(folder, "response.raw", 2)
     noise = records(folder, "noise.raw", 1)[0]
-    swing = records(folder, "swing.raw", 1)[0]
+    swing = output_limit(records(folder, "swing.raw", 1)[0])
     return {
         "control": control, "ic1": ic1, "ic2": ic2, "gain_db": 20 * np.log10(gain),
         "check_db": 20 * np.log10(check), "output_resistance": output_resistance,
@@ -280,7 +284,7 @@ def measure_blocks(folder):
         "bandwidth_min_gain": bandwidth(np.real(ends[0]["frequency"]), response(ends[0])),
         "bandwidth_max_gain": bandwidth(np.real(ends[1]["frequency"]), response(ends[1])),
         "input_noise": float(np.abs(noise["inoise_spectrum"][0])),
-        "swing": float(np.abs(np.real(swing["v(voutp)"][0] - swing["v(voutn)"][0]))),
+        "swing": swing,
     }
 
 
@@ -295,18 +299,44 @@ def check_blocks(folder):
     labels += ["response at minimum gain", "response at maximum gain", "noise at maximum gain"]
     check_operating_points(records(folder, "model_op.raw", len(labels)), labels)
 
-    # the overdriven point must hold its input, or it is another operating point
-    swing = records(folder, "swing.raw", 1)
-    check_operating_points(swing, ["overdriven output at maximum gain"])
-    check_overdrive(swing[0])
+    check_overdrive(records(folder, "swing.raw", 1)[0])
 
 
 def check_overdrive(plot):
-    """Fail where the overdriven record does not end with its differential DC at the sources."""
+    """Fail where the overdriven transient does not end settled, with its differential DC at the sources."""
+    # the point must hold its input, or it is another operating point
     applied = float(np.real(plot["v(inp_s)"][-1] - plot["v(inn_s)"][-1]))
     if not abs(applied - OVERDRIVE) <= OVERDRIVE_TOLERANCE:
         raise ValueError(f"the overdriven point holds {applied * 1000:+.1f} mV of differential input at its "
                          f"sources, not {OVERDRIVE * 1000:+.0f} mV, so its output is not the stage's limit")
+
+    # held nodes over the last half, each settled and at its reference
+    errors = amplifier_offsets(plot)
+    print("overdriven output at maximum gain, last half: "
+          + ", ".join(f"{name} {value * 1000:+.3f} mV" for name, value in errors.items()))
+    for name, value in errors.items():
+        if abs(value) > ERROR_LIMIT:
+            raise ValueError(f"{name} is {value * 1000:+.2f} mV off its reference in the overdriven transient, "
+                             f"beyond {ERROR_LIMIT * 1000:g} mV, so that point has not settled")
+    output_limit(plot)
+
+
+def output_limit(plot):
+    """Differential output over the last half of the overdriven transient, settled and of the input's sign."""
+    time = np.real(plot["time"])
+    output = np.real(plot["v(voutp)"] - plot["v(voutn)"])
+    window = output[time >= time[-1] / 2]
+    if window.size < 2 or not np.all(np.isfinite(window)):
+        raise ValueError("the overdriven transient has no settled half to read")
+    spread = float(window.max() - window.min())
+    if spread > SETTLED_SPREAD:
+        raise ValueError(f"the overdriven output moves {spread * 1000:.2f} mV over the last half, "
+                         "so it has not settled")
+    limit = float(window.mean())
+    if limit <= 0:
+        raise ValueError(f"the overdriven output is {limit:+.4f} V against a positive input, so the inputs or the "
+                         "outputs are swapped")
+    return limit
 
 
 def fit(blocks):
@@ -372,7 +402,7 @@ def main():
     with open(os.path.join(folder, "transistors.sp"), "w") as handle:
         handle.write(TRANSISTORS.format(header=header, netlist=netlist, root=ROOT, sweep=SWEEP,
                                         output_c1=OUTPUT_C1, span=SPAN, operating_point=OPERATING_POINT,
-                                        check_levels=check_levels))
+                                        check_levels=check_levels, half_overdrive=OVERDRIVE / 2))
     log = run(["ngspice", "-b", "transistors.sp"], folder, "transistors.log")
     for name, count in fallbacks(log).items():
         print(f"note: {count} record(s) of {name} rest on ngspice's transient operating point, settled for 150 us")

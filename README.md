@@ -299,7 +299,7 @@ nine VCTRL - VBIAS levels from -350 to +350 mV in steps of 87.5 mV.
 | p0, s | pole, pole_exponent | the -3 dB bandwidth into 200 fF, less the output's own load pole | -350 and +350 mV |
 | B (gain constant) | b | the gain at 100 kHz, over kappa and the model's own ports and poles there | VCTRL = VBIAS |
 | input noise | input_noise | .noise at 200 kHz, source resistors silent | +350 mV |
-| swing | swing | the differential output with 200 mV of differential DC at the input | +350 mV |
+| swing | swing | the settled differential output at the end of a transient in which 200 mV of differential DC at the sources ramps in over 20 us from the settled point | +350 mV |
 
 The command bench `model` (measure/model.py) simulates these blocks in one ngspice run of the
 whole circuit with the extracted core at the corner under test, fits the parameters
@@ -312,6 +312,13 @@ difference between the two gains at 100 kHz over those nine levels, for the mode
 0.079 dB at tt, 0.185 at ss_cold, 0.073 at ss_hot, 0.147 at ff_cold and 0.081 at ff_hot. The
 transistors' bandwidth hardly moves over the control range, so the fitted exponent s is near
 zero. The model's noise is the density at maximum gain, so it reads low at lower gains.
+
+The bench fails when any operating point behind its figures has not settled (the Verification
+section). The swing is read over the last 30 us of its transient, and the bench fails unless the
+sources hold the 200 mV there, the output and every held node move by less than 0.1 mV, each
+held node sits within 5 mV of its reference, and the output has the input's sign. An operating
+point with the inputs' DC altered is not used, because ngspice's transient fallback keeps the
+sources' waveform values and so returns the undriven point.
 
 ## Verification
 

@@ -171,7 +171,7 @@ transistors' at nine control points.
 | ro_exponent | p in go = c1^p, the output conductance against I_C1, both relative to VCTRL = VBIAS | the output impedance from .ac current probes at VOUTP and VOUTN, against I_C1 |
 | pole, pole_exponent | output pole at VCTRL = VBIAS, and its exponent on the output conductance | the -3 dB bandwidth at both ends of the control range, through the model's own output conductance |
 | input_noise | white input-referred noise density | .noise at maximum gain, 200 kHz, source resistors silent |
-| swing | differential output limit | the operating point at maximum gain with the input overdriven by 200 mV differential |
+| swing | differential output limit | the settled end of a transient at maximum gain in which 200 mV of differential DC at the sources ramps in over 20 us |
 | vdd | supply of the corner | the corner |
 
 The model_agreement row holds the model's largest gain error against the transistors at the nine

@@ -122,6 +122,7 @@ Figures from the model command bench (`signoff sim signoff/albvga.toml model`), 
 | The first model bench refused ss_cold. | At VCTRL - VBIAS = -262.5 mV all three of ngspice's stepping methods failed, and the operating point came from its transient fallback. A fresh operating point at that level converges, so the failure comes from the state that the sweep leaves, and the fallback's point is not fully settled (I_C2 0.6 % low). | The bench accepts a fallback that finishes and prints which records rest on one; an error or a fallback that fails still fails the run. That point sets the worst error of ss_cold, 0.42 dB, against 0.24 dB or less at every other point of that corner. |
 | The model bench at ss_cold still took the record at -262.5 mV from the transient fallback, and that record read about 0.5 dB off the ac bench. | ngspice's transient fallback runs for 10 us from zero, and the replica loops' compensation needs far longer. | The fallback runs for 150 us (`optran 1 1 1 100n 150u 0`), and the bench fails when any held node of any operating point stands more than 5 mV off its reference. In the `make cascade` run recorded in doc/cascade.md the same three records took the fallback, and the transistor gains at -350, 0 and +350 mV agree with the ac bench at ss_cold within 0.01 dB. |
 | The model was held against the transistors at the nine levels at which theta and p were fitted. | The check shared its points with the fit. | The comparison runs at nine levels that no parameter was fitted on (the Model section of the README): 0.079 to 0.185 dB at the five corners. |
+| The model's swing at ss_hot was 1.145e-06 V, against 1.116 to 1.307 V at the other four corners, so the model was a dead stage in any transient there: 0.0023 mVpp out for a 100 kHz tone that its own gain puts at 400 mVpp (a diagnostic tran of the compiled model). | The swing came from an op with the inputs' DC altered to +-0.1 V. Every stepping method failed there, and ngspice's transient fallback keeps the sources' waveform values, so the point had no input at all. It was the only point of the bench that no check read. | The bench now fails unless the overdriven record's sources hold 200 mV, which refused the former op at ss_hot. The overdrive ramps in over 20 us by a transient from the settled point at maximum gain, and the output and held nodes must settle over its last half: swing 1.146 V at ss_hot, and 396 mVpp for the same tone. |
 
 ## Operating points of the small-signal benches
 
