@@ -292,4 +292,4 @@ triode overdrive there in CI.
      - medium
      - Overdrive ramped in from the settled point; input and settling checked.
      - model bench
-     - 1.146 V at ss_hot (``signoff sim``). Met.
+     - 1.146 V at ss_hot in the CI run of 08e5dd0. Met.

@@ -205,7 +205,8 @@ On this project's 8-core machine `make` takes about 2.5 minutes (18 s to draw vg
 11 s for the function bench at tt). `make test` took 25 min 20 s in the CI run of commit 177a092,
 with 184 CPU-minutes of simulation; the three sign-off configurations run side by side, and
 signoff/albvga.toml alone took 23 minutes of that. On a 2-core machine the same 184 CPU-minutes
-need at least 92 minutes.
+need at least 92 minutes. The whole .ci/run of commit 08e5dd0 took 44 min 38 s on an 8-core
+machine, with the same benches.
 
 Other targets:
 
