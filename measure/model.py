@@ -14,7 +14,7 @@ from measure.modelfit import (LOAD_CAPACITANCE, fit_generator, fit_gm_compressio
                               gain_error_db, generator_currents, internal_pole, model_gain_db, model_response,
                               output_conductance, output_side_resistance)
 from measure.offsets import SETTLED_SPREAD, amplifier_offsets
-from measure.operating import ERROR_LIMIT, check_operating_points
+from measure.operating import check_operating_points, judge_errors
 from measure.ports import input_impedance, parallel_rc
 from measure.rawfile import RawFileError, read_raw
 
@@ -311,13 +311,7 @@ def check_overdrive(plot):
                          f"sources, not {OVERDRIVE * 1000:+.0f} mV, so its output is not the stage's limit")
 
     # held nodes over the last half, each settled and at its reference
-    errors = amplifier_offsets(plot)
-    print("overdriven output at maximum gain, last half: "
-          + ", ".join(f"{name} {value * 1000:+.3f} mV" for name, value in errors.items()))
-    for name, value in errors.items():
-        if abs(value) > ERROR_LIMIT:
-            raise ValueError(f"{name} is {value * 1000:+.2f} mV off its reference in the overdriven transient, "
-                             f"beyond {ERROR_LIMIT * 1000:g} mV, so that point has not settled")
+    judge_errors(amplifier_offsets(plot), "the last half of the overdriven transient at maximum gain")
     output_limit(plot)
 
 

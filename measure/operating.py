@@ -36,15 +36,19 @@ def check_operating_points(plots, labels, limit=ERROR_LIMIT):
         raise RawFileError(f"{len(plots)} operating points for {len(labels)} analyses")
     worst = 0.0
     for plot, label in zip(plots, labels):
-        errors = loop_errors(plot)
-        print(f"operating point at {label}: "
-              + ", ".join(f"{name} {value * 1000:+.3f} mV" for name, value in errors.items()))
-        for name, value in errors.items():
-            if limit is not None and abs(value) > limit:
-                raise ValueError(f"{name} is {value * 1000:+.2f} mV off its reference at {label}, "
-                                 f"beyond {limit * 1000:g} mV, so that operating point has not settled")
-            worst = max(worst, abs(value))
+        worst = max(worst, judge_errors(loop_errors(plot), label, limit))
     return worst
+
+
+def judge_errors(errors, label, limit=ERROR_LIMIT):
+    """Print one point's loop errors and return the largest, in volts; fail where one exceeds the limit."""
+    print(f"operating point at {label}: "
+          + ", ".join(f"{name} {value * 1000:+.3f} mV" for name, value in errors.items()))
+    for name, value in errors.items():
+        if limit is not None and abs(value) > limit:
+            raise ValueError(f"{name} is {value * 1000:+.2f} mV off its reference at {label}, "
+                             f"beyond {limit * 1000:g} mV, so that operating point has not settled")
+    return max(abs(value) for value in errors.values())
 
 
 def fallback_count(path):
